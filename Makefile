@@ -2,16 +2,18 @@
 # Makefile    simulation and sign-off of the Temvor front end
 # ----------------------------------------------------------------------------
 
-PYTHON  ?= python3
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON   ?= python3
+PDK_ROOT ?= /opt/pdk
+MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test pytest signoff pending rails clean
+.PHONY: sim test pytest layout extracted signoff pending rails crossings clean
 
 # whole chain, pulse bench at tt
 sim:
 	signoff sim signoff/temvor.toml pulse --corner tt
 
-test: pending pytest signoff
+test: pending pytest layout extracted signoff
 
 pending:
 	@echo "open items (signoff/pending):"
@@ -20,8 +22,20 @@ pending:
 pytest:
 	$(PYTHON) -m pytest -q
 
+# drawn core, from the Magic script
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/core.gds
+	$(MAGIC) layout/core.tcl < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	@test -s build/layout/core.gds || { echo "layout: build/layout/core.gds was not written" >&2; exit 1; }
+
+# no kit resistor may carry m=, which ngspice 45 drops
+extracted: layout
+	signoff extract signoff/core.toml core
+	$(PYTHON) -m measure multipliers design/*.spice build/extracted/core.spice
+
 # every configuration, whole
-signoff:
+signoff: layout
 	@set -e; for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config; \
@@ -31,6 +45,14 @@ signoff:
 rails:
 	@for corner in tt slow fast; do \
 	  signoff sim benches/extra/extra.toml rails --corner $$corner --at rail=0,1; \
+	done
+
+# outside CI: the core's benches at the crossings of the specification's ranges
+crossings: layout
+	@for corner in fast_hot_low slow_passives_low fast_passives_high slow_hot fast_cold_high; do \
+	  for bench in ac noise loop core_loop replica_loop offset train ripple; do \
+	    signoff sim benches/extra/extra.toml $$bench --corner $$corner --samples 0; \
+	  done; \
 	done
 
 clean:

@@ -27,7 +27,8 @@ set wr_vecnames
 option numdgt=8
 
 op
-let tail_v = v(xdut.xcore.xpostamp.tail)
+* the extracted core is flat, so its inner nets are named xpostamp_tail
+let tail_v = v(xdut.xcore.xpostamp_tail)
 let tia_out_v = v(xdut.xcore.tia_out)
 let sink_gate_v = v(xdut.xrestore.gate)
 print tail_v tia_out_v sink_gate_v

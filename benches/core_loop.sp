@@ -1,8 +1,9 @@
 * Temvor core_loop: return ratio of the core's shunt-feedback loop
 
-.include ../design/temvor.spice
-
-.param iavg=0
+* netlist.spice is written by measure.shunt_loop: the corner's header, iavg,
+* and the signed-off cells with the core's inverter drains opened onto the
+* extra port tia_out_drain, next to tia_out
+.include netlist.spice
 
 * supply and bench references
 vdd     vdd 0 {vdd}
@@ -18,13 +19,8 @@ cpd in 0 0.5p
 cloadp outp 0 1p
 cloadn outn 0 1p
 
-* the core cell built from its parts, opened between the inverter's drain and
-* the node that carries Rf and the pair's gate
-xamp     in break vdd 0 tia_amp
-xrf      in tia_out 0 tia_rf
-xreplica ref nbias vdd 0 tia_replica
-xpostamp tia_out ref pa_p pa_n ib_tail vdd 0 postamp
-xrestore outp outn in ib_ota nbias vdd 0 restore
+xcore    in pa_p pa_n ib_ota ib_tail vdd 0 break tia_out core
+xrestore outp outn in ib_ota vdd 0 restore
 xbufp    pa_p outp ib_buf vdd 0 out_buffer
 xbufn    pa_n outn ib_buf vdd 0 out_buffer
 

@@ -20,8 +20,8 @@ cloadn outn 0 1p
 
 * the top level opened between the sink's drain and the core's input, a port
 * boundary that stays the same when the core is drawn
-xcore    in pa_p pa_n nbias ib_tail vdd 0 core
-xrestore outp sense_n break ib_ota nbias vdd 0 restore
+xcore    in pa_p pa_n ib_ota ib_tail vdd 0 core
+xrestore outp sense_n break ib_ota vdd 0 restore
 xbufp    pa_p outp ib_buf vdd 0 out_buffer
 xbufn    pa_n outn ib_buf vdd 0 out_buffer
 
@@ -48,7 +48,11 @@ option numdgt=8
 
 * from 1 mHz, below the integrator's own pole, so the sweep starts at the DC sign
 op
-let unbalance = abs(v(outp) - v(outn))
+let op_outp = v(outp)
+let op_outn = v(outn)
+echo "outp outn" > loop_op.dat
+echo "$&op_outp $&op_outn" >> loop_op.dat
+let unbalance = abs(op_outp - op_outn)
 if unbalance > 15e-3
   echo "note: the loop rails at its operating point, balanced by the DC-only path"
   alterparam servo_gain = 2

@@ -1,8 +1,9 @@
 * Temvor replica_loop: return ratio of the replica's shunt-feedback loop
 
-.include ../design/temvor.spice
-
-.param iavg=0
+* netlist.spice is written by measure.shunt_loop: the corner's header, iavg,
+* and the signed-off cells with the replica's inverter drain opened onto the
+* extra port ref_drain, next to ref
+.include netlist.spice
 
 * supply and bench references
 vdd     vdd 0 {vdd}
@@ -18,18 +19,13 @@ cpd in 0 0.5p
 cloadp outp 0 1p
 cloadn outn 0 1p
 
-* the core cell built from its parts, the replica opened between its
-* finger's drain and its Rf copy with the ref low-pass
-xtia      in tia_out vdd 0 tia_core
-xrep_amp  rin break nbias vdd 0 replica_amp
-xrep_fb   rin rout ref 0 replica_feedback
-xpostamp  tia_out ref pa_p pa_n ib_tail vdd 0 postamp
-xrestore  outp outn in ib_ota nbias vdd 0 restore
-xbufp     pa_p outp ib_buf vdd 0 out_buffer
-xbufn     pa_n outn ib_buf vdd 0 out_buffer
+xcore    in pa_p pa_n ib_ota ib_tail vdd 0 break ref core
+xrestore outp outn in ib_ota vdd 0 restore
+xbufp    pa_p outp ib_buf vdd 0 out_buffer
+xbufn    pa_n outn ib_buf vdd 0 out_buffer
 
 * Tian probe
-vprobe break rout dc 0 ac 1
+vprobe break ref dc 0 ac 1
 iprobe 0 break dc 0 ac 0
 
 .control

@@ -32,7 +32,10 @@ let zdiff = v(outp) - v(outn)
 wrdata train_ac.dat zdiff
 
 * A 5 ns step limit reads the pulse amplitudes within 0.2% of a 1 ns limit.
-* At 100 ns, with only the sources' breakpoints, they read 2% low.
+* At 100 ns, with only the sources' breakpoints, they read 2% low. Gear
+* integration, because the trapezoidal rule rings from step to step for
+* 50 ns after every pulse edge.
+option method=gear
 tran 5n 305u
 let vdiff = v(outp) - v(outn)
 wrdata train_tran.dat vdiff

@@ -30,10 +30,4 @@ xr_n2 vdd pa_n vss sky130_fd_pr__res_high_po_1p41 l=5.04
 * because the tail node has about 0.16 V there.
 xm_bias ib_tail ib_tail vss vss sky130_fd_pr__nfet_01v8 w=12  l=0.5  ad=3.48  as=3.48  pd=24.58  ps=24.58    $ 20 uA diode, same density as the tail
 xm_tail tail    ib_tail vss vss sky130_fd_pr__nfet_01v8 w=360 l=0.5  ad=104.4 as=104.4 pd=720.58 ps=720.58   $ ratio 30, 0.54 to 0.58 mA
-
-* estimated wire loads
-c_wire_pa_p    pa_p    vss 5f
-c_wire_pa_n    pa_n    vss 5f
-c_wire_tail    tail    vss 5f
-c_wire_ib_tail ib_tail vss 2f
 .ends postamp

@@ -2,21 +2,17 @@
 * restore.spice    DC-restoration integrator and photocurrent sink
 * ----------------------------------------------------------------------------
 
-.subckt restore outp outn sink ib_ota nbias vdd vss
+.subckt restore outp outn sink ib_ota vdd vss
 
 * ============================================================================
 * Bias
 * ============================================================================
 
-* nbias diode, mirrored at half size by the replica sink
-xbias    ib_ota nbias  vss    vss  sky130_fd_pr__nfet_01v8     w=2   l=4  ad=0.58 as=0.58 pd=4.58  ps=4.58
-
-* Two ports cannot share one net, so nbias reaches the diode's drain through
-* a resistor that carries only gate current.
-xlink    ib_ota nbias  vss         sky130_fd_pr__res_high_po_0p35 l=3
+* bias diode, mirrored at twice its size by the replica sink in the core
+xbias    ib_ota ib_ota vss    vss  sky130_fd_pr__nfet_01v8     w=2   l=4  ad=0.58 as=0.58 pd=4.58  ps=4.58
 
 * PMOS reference
-xpcopy   pbias  nbias  vss    vss  sky130_fd_pr__nfet_01v8     w=2   l=4  ad=0.58 as=0.58 pd=4.58  ps=4.58   $ 5 uA, same as the diode
+xpcopy   pbias  ib_ota vss    vss  sky130_fd_pr__nfet_01v8     w=2   l=4  ad=0.58 as=0.58 pd=4.58  ps=4.58   $ 5 uA, same as the diode
 xpbias   pbias  pbias  vdd    vdd  sky130_fd_pr__pfet_01v8     w=8   l=2  ad=2.32 as=2.32 pd=16.58 ps=16.58  $ low overdrive leaves tail headroom at slow
 
 * ============================================================================
@@ -62,6 +58,6 @@ c_wire_stage1 stage1 vss 5f
 c_wire_mirror mirror vss 3f
 c_wire_tail   tail   vss 3f
 c_wire_pbias  pbias  vss 3f
-c_wire_nbias  nbias  vss 5f
+c_wire_ib_ota ib_ota vss 5f
 c_wire_sink   sink   vss 8f
 .ends restore

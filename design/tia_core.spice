@@ -3,14 +3,15 @@
 * ----------------------------------------------------------------------------
 
 * inverter finger, shared by the core and the replica
-* The NMOS is kept narrow so that it takes at least 0.25 V of drive at slow
+* Each finger is drawn as two gates around one drain, which the junction
+* areas follow. The NMOS is kept narrow so that it takes at least 0.25 V of drive at slow
 * (trip point 0.84 V), which leaves the post-amplifier tail its headroom.
 .subckt tia_finger in out vdd vss
-xn out in vss vss sky130_fd_pr__nfet_01v8_lvt w=3.6  l=0.15 ad=1.04 as=1.04 pd=7.78  ps=7.78    $ 0.37 mA a finger at tt
-xp out in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14.4 l=0.35 ad=4.18 as=4.18 pd=29.38 ps=29.38   $ 4x the NMOS width puts the trip point at 0.94 V at tt
+xn out in vss vss sky130_fd_pr__nfet_01v8_lvt w=3.6  l=0.15 ad=0.882 as=0.882 pd=4.58  ps=4.58    $ 0.37 mA a finger at tt
+xp out in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14.4 l=0.35 ad=2.088 as=2.088 pd=14.98 ps=14.98   $ 4x the NMOS width puts the trip point at 0.94 V at tt
 .ends tia_finger
 
-* Rf unit, one size for the core and the replica copy
+* Rf unit, one size for the core and the replica
 * 1.41 um wide for matching, 1.6 kOhm at 325 ohm/sq plus its heads
 .subckt tia_rf_unit a b vss
 xr a b vss sky130_fd_pr__res_high_po_1p41 l=5.74
@@ -24,10 +25,6 @@ x1 in out vdd vss tia_finger
 x2 in out vdd vss tia_finger
 x3 in out vdd vss tia_finger
 x4 in out vdd vss tia_finger
-
-* estimated wire loads
-c_wire_amp_in  in  vss 8f
-c_wire_amp_out out vss 10f
 .ends tia_amp
 
 * ============================================================================

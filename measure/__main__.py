@@ -8,9 +8,10 @@ import sys
 import numpy as np
 
 from . import MeasureError, parse_value
-from .frequency import ac_figures, loop_figures, midband_magnitude, return_ratio
+from .frequency import ac_figures, loop_figures, midband_magnitude, return_ratio, ripple_figures
 from .waveform import pulse_figures, settle_time
-from .wrdata import read_table, read_wrdata
+from .netlist import resistor_multipliers
+from .wrdata import locate, read_table, read_wrdata
 
 
 # ----------------------------------------------------------------------------
@@ -21,6 +22,7 @@ PULSE_MIDBAND  = 1e6                                 # Hz, Zt for the pulse erro
 OFFSET_LIMIT   = 15.0                                # mV, for within_15mv
 OFFSET_COLUMNS = ["iavg", "offset_mv", "drift_mv"]
 LOOP_VECTORS   = ["v1", "i1", "v2", "i2"]
+OP_COLUMNS     = ["outp", "outn"]
 
 
 # ----------------------------------------------------------------------------
@@ -37,6 +39,16 @@ def number(text):
         return parse_value(text)
     except MeasureError as error:
         raise argparse.ArgumentTypeError(str(error)) from None
+
+
+def band(text):
+    fields = text.split(",")
+    if len(fields) != 2:
+        raise argparse.ArgumentTypeError(f"expected LOW,HIGH, got {text!r}")
+    low, high = (number(field) for field in fields)
+    if low <= 0 or high <= low:
+        raise argparse.ArgumentTypeError(f"band {text!r} is not rising and positive")
+    return low, high
 
 
 def pulse_train(text):
@@ -64,7 +76,30 @@ def run_ac(args):
 def run_loop(args):
     freq, vectors = read_wrdata(args.file, "frequency", LOOP_VECTORS, complex_vectors=True)
     ratio = return_ratio(*(vectors[name] for name in LOOP_VECTORS))
-    return loop_figures(freq, ratio)
+    figures, notes = loop_figures(freq, ratio)
+
+    if args.op is not None:
+        rows = read_table(args.op, OP_COLUMNS)
+        if len(rows) != 1:
+            raise MeasureError(f"{args.op}: {len(rows)} operating points, expected one")
+        outp, outn = rows[0]
+        figures["imbalance_mv"] = abs(outp - outn) * 1e3
+    return figures, notes
+
+
+def run_ripple(args):
+    freq, vectors = read_wrdata(args.file, "frequency", ["zt", "hsupply"], complex_vectors=True)
+    low, high = args.band
+    return ripple_figures(freq, vectors["zt"], vectors["hsupply"], low, high), []
+
+
+def run_multipliers(args):
+    found = []
+    for name in args.files:
+        found += [f"{name}: {instance}" for instance in resistor_multipliers(locate(name).read_text())]
+    if found:
+        raise MeasureError(f"m= on kit resistors, which ngspice drops: {', '.join(found)}")
+    return {"resistors_with_m": 0}, []
 
 
 def pulse_error(args):
@@ -123,7 +158,17 @@ def build_parser():
 
     loop = commands.add_parser("loop", help="phase margin by double injection")
     loop.add_argument("file")
+    loop.add_argument("--op", help="operating point of outp and outn before any balancing")
     loop.set_defaults(run=run_loop)
+
+    ripple = commands.add_parser("ripple", help="input-referred supply sensitivity")
+    ripple.add_argument("file")
+    ripple.add_argument("--band", type=band, required=True)
+    ripple.set_defaults(run=run_ripple)
+
+    multipliers = commands.add_parser("multipliers", help="kit resistors with m=")
+    multipliers.add_argument("files", nargs="+")
+    multipliers.set_defaults(run=run_multipliers)
 
     pulse = commands.add_parser("pulse", help="pulse amplitude error")
     train = commands.add_parser("train", help="settling and pulse amplitude error")

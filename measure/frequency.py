@@ -96,6 +96,32 @@ def ac_figures(freq, zdiff, midband):
 
 
 # ----------------------------------------------------------------------------
+# Supply rejection
+# ----------------------------------------------------------------------------
+
+def ripple_figures(freq, zt, supply, low, high):
+    """Worst input-referred supply sensitivity over [low, high].
+
+    zt is the differential output per ampere of photocurrent, supply the
+    differential output per volt on the supply pin, both from one operating
+    point. Their ratio is in A/V, printed as nA per mV of ripple.
+    """
+    if low >= high:
+        raise MeasureError(f"empty band {low:g} Hz to {high:g} Hz")
+    if freq[0] > low * (1 + 1e-9) or freq[-1] < high * (1 - 1e-9):
+        raise MeasureError(f"band {low:g} Hz to {high:g} Hz is not covered by the sweep ({freq[0]:g} Hz to {freq[-1]:g} Hz)")
+
+    inside = (freq >= low * (1 - 1e-9)) & (freq <= high * (1 + 1e-9))
+    magnitude = np.abs(zt[inside])
+    if np.any(magnitude == 0):
+        raise MeasureError("transimpedance is exactly zero at some frequency")
+
+    sensitivity = np.abs(supply[inside]) / magnitude * 1e6
+    worst = int(np.argmax(sensitivity))
+    return {"sensitivity_na_mv": sensitivity[worst], "worst_hz": freq[inside][worst]}
+
+
+# ----------------------------------------------------------------------------
 # Return ratio and phase margin
 # ----------------------------------------------------------------------------
 
@@ -137,6 +163,10 @@ def loop_figures(freq, ratio):
     if gain[-1] > 0:
         raise MeasureError(f"|T| is above 1 at the top of the sweep ({freq[-1]:g} Hz)")
 
+    # A railed or collapsed loop has no gain to cross with
+    if gain[0] <= 0:
+        raise MeasureError(f"|T| is {abs(ratio[0]):.3g} at the bottom of the sweep ({freq[0]:g} Hz), not above 1")
+
     # Every crossing of |T| = 1, rising or falling
     crossings = []
     for k in range(len(freq) - 1):
@@ -150,7 +180,7 @@ def loop_figures(freq, ratio):
         crossings.append((freq[-1], phase[-1]))
 
     if not crossings:
-        return {"pm_deg": 180.0}, ["|T| stays below 1 over the sweep, pm_deg set to 180"]
+        raise MeasureError("|T| never crosses 1")
 
     crossover, worst = min(crossings, key=lambda crossing: crossing[1])
     notes = []

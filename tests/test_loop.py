@@ -117,12 +117,53 @@ def test_worst_crossing(measure, wrdata, phases, expected):
 # Special cases
 # ----------------------------------------------------------------------------
 
-def test_gain_below_one(measure, wrdata):
-    wrdata("loop.dat", "frequency", FREQ, **probe_vectors(0.5 * integrator_loop(FREQ) / 1e3))
-    outcome = measure("loop", "loop.dat")
+@pytest.mark.parametrize("scale", [0.5e-3, 0.999e-3])
+def test_gain_below_one_fails(measure, wrdata, scale):
+    # a railed loop: |T| under 1 over the whole sweep
+    wrdata("loop.dat", "frequency", FREQ, **probe_vectors(scale * integrator_loop(FREQ)))
+    measure("loop", "loop.dat").assert_failed()
+
+
+def test_gain_below_one_at_low_end_fails(measure, wrdata):
+    # |T| rises through 1 and falls again, but starts below it
+    bump = 0.5 * (1 + 1j * FREQ / 1e2) / (1 + 1j * FREQ / 1e4) ** 2
+    wrdata("loop.dat", "frequency", FREQ, **probe_vectors(bump))
+    measure("loop", "loop.dat").assert_failed()
+
+
+# ----------------------------------------------------------------------------
+# Operating point of the loop bench
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("outp, outn, expected", [
+    (0.652, 0.6485, 3.5),
+    (0.6485, 0.652, 3.5),
+    (0.70, 0.68, 20.0),
+])
+def test_imbalance(measure, wrdata, tmp_path, outp, outn, expected):
+    wrdata("loop.dat", "frequency", FREQ, **probe_vectors(integrator_loop(FREQ)))
+    (tmp_path / "op.dat").write_text(f"outp outn\n{outp} {outn}\n")
+    outcome = measure("loop", "loop.dat", "--op", "op.dat")
     assert outcome.code == 0
-    assert outcome.figures == {"pm_deg": 180.0}
-    assert "below 1" in outcome.stderr
+    assert outcome.figures["imbalance_mv"] == pytest.approx(expected, rel=1e-6)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "outp outn\n",
+    "outn outp\n0.6 0.6\n",
+    "outp outn\n0.6 0.6\n0.6 0.7\n",
+    "outp outn\n0.6 x\n",
+])
+def test_bad_operating_point_fails(measure, wrdata, tmp_path, text):
+    wrdata("loop.dat", "frequency", FREQ, **probe_vectors(integrator_loop(FREQ)))
+    (tmp_path / "op.dat").write_text(text)
+    measure("loop", "loop.dat", "--op", "op.dat").assert_failed()
+
+
+def test_missing_operating_point_fails(measure, wrdata):
+    wrdata("loop.dat", "frequency", FREQ, **probe_vectors(integrator_loop(FREQ)))
+    measure("loop", "loop.dat", "--op", "absent.dat").assert_failed()
 
 
 def test_gain_above_one_at_top_fails(measure, wrdata):
