@@ -4,10 +4,10 @@ Temvor is a photodiode transimpedance front end for a time-of-flight sensor on S
 at least 66 dBOhm of differential transimpedance over 200 MHz from a 0.5 pF photodiode, on a
 1.62 V to 1.98 V supply from -20 C to 85 C. The input stage is a self-biased current-reuse
 inverter held at its trip point by a res_high_po feedback resistor, so the NMOS and PMOS
-transconductances add for one bias current. A quarter-size replica sets the reference level, an
-nfet_01v8_lvt differential pair makes the signal differential, two NMOS source followers drive
-the 1 pF converter inputs, and a DC-restoration loop removes the average photocurrent and every
-offset below a few tens of kHz.
+transconductances add for one bias current. A full-size replica of the core sets the reference
+level, an nfet_01v8_lvt differential pair makes the signal differential, two NMOS source followers
+drive the 1 pF converter inputs, and a DC-restoration loop removes the average photocurrent and
+every offset below a few tens of kHz.
 
 ## 1 Block diagram
 
@@ -17,14 +17,16 @@ offset below a few tens of kHz.
   in --+--[tia_core]--- tia_out --+                             +--[out_buffer]-- outp -- 1 pF
        |     Rf                   +--[postamp]-- pa_p ----------+
   0.5 pF  [tia_replica]--- ref ---+   lvt pair   pa_n ----------+--[out_buffer]-- outn -- 1 pF
-  + Iph    1/4 size, 4 x Rf                                     |        |
-       |   2.5 uA fixed sink                                    |        |
+  + Iph    full copy, 0.5 pF                                    |        |
+       |   10 uA fixed sink                                     |        |
        +----<---- sink ----[restore: two-stage Miller OTA]--<---+--------+
 ```
 
 A photocurrent into `in` pulls `tia_out` down, and `outp` then rises above `outn`. The loop
-senses the follower outputs, so the residual output offset is the OTA's own. The core cell
-(`core`) holds the TIA core, the replica and the post-amplifier, and is the part to be drawn.
+senses the follower outputs, so the residual output offset is the OTA's own. The replica has the
+core's dynamics, so `ref` follows the trip point's supply gain as `tia_out` does, and no low-pass
+sits on `ref`. The core cell (`core`) holds the TIA core, the replica and the post-amplifier, and
+is drawn by `layout/core.tcl`.
 
 The blocks are in the following files.
 
@@ -35,11 +37,16 @@ The blocks are in the following files.
 | post-amplifier | design/postamp.spice |
 | DC restoration | design/restore.spice |
 | output follower | design/out_buffer.spice |
-| core cell | design/core.spice |
+| core cell | design/core.spice, drawn in layout/core.tcl |
 | top level | design/temvor.spice |
 
-## 2 Results
+The drawn core is 2647.5 um2 (50.2 um x 52.7 um, `signoff run signoff/core.toml`, lvs). It holds
+one row of eight inverter fingers in the order dummy, C R R C R C C R, dummy (core C and replica
+R share one centroid), an array of eight Rf units with the core's and the replica's interleaved,
+the replica's 0.5 pF MIM and fixed sink, and the post-amplifier pair as a cross-coupled quad with
+interleaved loads and a tail mirror of equal fingers.
 
+## 2 Results
 The next table gives the worst figure of each row over its photocurrents (0 and 50 uA, offset
 also 25 uA) at each corner. Every figure is from `signoff run signoff/temvor.toml` as `.ci/run`
 runs it, on the sources of commit 6bc2e49, with every block simulated from its schematic (the
