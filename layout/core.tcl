@@ -3,10 +3,36 @@
 # ----------------------------------------------------------------------------
 
 # ============================================================================
+# Shared drawing
+# ============================================================================
+
+namespace eval draw {}
+
+# One rectangle in microns, snapped to the 5 nm grid whatever units are set
+proc draw::rect {layer x1 y1 x2 y2} {
+    lassign [lsort -real [list $x1 $x2]] left right
+    lassign [lsort -real [list $y1 $y2]] bottom top
+    set corners {}
+    foreach value [list $left $bottom $right $top] {
+        lappend corners [format %.3fum [expr {round($value * 200.0) / 200.0}]]
+    }
+    box values {*}$corners
+    paint $layer
+}
+
+# Rectangles centred on one point, given as layer, half width, half height
+proc draw::stack {x y args} {
+    foreach {layer half_x half_y} $args {
+        rect $layer [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x + $half_x}] [expr {$y + $half_y}]
+    }
+}
+
+# ============================================================================
 # Finger row: core and replica inverters
 # ============================================================================
 
 namespace eval fingers {
+    namespace path ::draw
     variable width        14.47
     variable height       13.96
     variable pmos_y       4.92
@@ -36,20 +62,22 @@ proc fingers::mirror {j flip} {
     return [expr {$flip ? $last_column - $j : $j}]
 }
 
-proc fingers::rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
 # same enclosures as the kit's via1_draw
 proc fingers::via1 {x y} {
-    rect via1   [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    rect metal1 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
-    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    draw::stack $x $y via1 0.13 0.13 metal1 0.18 0.13 metal2 0.13 0.18
 }
 
 proc fingers::vertical {x y1 y2} {
     rect metal2 [expr {$x - 0.07}] $y1 [expr {$x + 0.07}] $y2
+}
+
+# One column from the NMOS row to the PMOS row through its channel track,
+# carried down to the cell's edge where it is the net's pin
+proc fingers::riser {x low track high to_pin} {
+    via1 $x $low
+    via1 $x $track
+    via1 $x $high
+    vertical $x [expr {$to_pin ? 0 : $low}] $high
 }
 
 proc fingers::horizontal {y x1 x2} {
@@ -134,24 +162,24 @@ proc draw_fingers {} {
     set tracks [dict create tia_out 3.655 rin 4.055 in 4.455 ref 4.855]
 
     # supply rails
-    fingers::rect metal1 0 0 $width $rail
-    fingers::rect metal1 0 $top_rail $width $height
+    draw::rect metal1 0 0 $width $rail
+    draw::rect metal1 0 $top_rail $width $height
 
     # sources to the rails
     foreach j {4 6 8 10 12 14 16} {
         set x [fingers::column $j]
-        fingers::rect metal1 [expr {$x - 0.115}] $rail [expr {$x + 0.115}] $nmos_bottom
-        fingers::rect metal1 [expr {$x - 0.115}] $pmos_top [expr {$x + 0.115}] $top_rail
+        draw::rect metal1 [expr {$x - 0.115}] $rail [expr {$x + 0.115}] $nmos_bottom
+        draw::rect metal1 [expr {$x - 0.115}] $pmos_top [expr {$x + 0.115}] $top_rail
     }
 
     # end dummies, every terminal to its rail
     foreach j {0 18} {
         set x1 [fingers::column $j]
         set x2 [fingers::column [expr {$j + 2}]]
-        fingers::rect metal1 [expr {$x1 - 0.115}] $rail [expr {$x2 + 0.115}] $nmos_top
-        fingers::rect metal1 [expr {$x1 + 0.175}] $nmos_top [expr {$x2 - 0.175}] [lindex $nmos_pad 1]
-        fingers::rect metal1 [expr {$x1 - 0.115}] $pmos_bottom [expr {$x2 + 0.115}] $top_rail
-        fingers::rect metal1 [expr {$x1 + 0.165}] [lindex $pmos_pad 0] [expr {$x2 - 0.165}] $pmos_bottom
+        draw::rect metal1 [expr {$x1 - 0.115}] $rail [expr {$x2 + 0.115}] $nmos_top
+        draw::rect metal1 [expr {$x1 + 0.175}] $nmos_top [expr {$x2 - 0.175}] [lindex $nmos_pad 1]
+        draw::rect metal1 [expr {$x1 - 0.115}] $pmos_bottom [expr {$x2 + 0.115}] $top_rail
+        draw::rect metal1 [expr {$x1 + 0.165}] [lindex $pmos_pad 0] [expr {$x2 - 0.165}] $pmos_bottom
     }
 
     # core half
@@ -172,10 +200,7 @@ proc draw_fingers {} {
         foreach j $drains {
             set j [fingers::mirror $j $flip]
             set x [fingers::column $j]
-            fingers::via1 $x $nmos_drain
-            fingers::via1 $x $drain_track
-            fingers::via1 $x $pmos_drain
-            fingers::vertical $x [expr {$j == $drain_pin ? 0 : $nmos_drain}] $pmos_drain
+            fingers::riser $x $nmos_drain $drain_track $pmos_drain [expr {$j == $drain_pin}]
             lappend reach $x
         }
         fingers::horizontal $drain_track [tcl::mathfunc::min {*}$reach] [tcl::mathfunc::max {*}$reach]
@@ -194,17 +219,14 @@ proc draw_fingers {} {
             set x1 [fingers::column $first]
             set x2 [fingers::column $last]
 
-            fingers::rect metal1 [expr {$x1 - $nmos_half}] [lindex $nmos_pad 0] \
+            draw::rect metal1 [expr {$x1 - $nmos_half}] [lindex $nmos_pad 0] \
                 [expr {$x2 + $nmos_half}] [lindex $nmos_pad 1]
-            fingers::rect metal1 [expr {$x1 - $pmos_half}] [lindex $pmos_pad 0] \
+            draw::rect metal1 [expr {$x1 - $pmos_half}] [lindex $pmos_pad 0] \
                 [expr {$x2 + $pmos_half}] [lindex $pmos_pad 1]
             fingers::tab $j $first $last $nmos_half [lindex $nmos_pad 0] [expr {$nmos_via + 0.13}]
             fingers::tab $j $first $last $pmos_half [expr {$pmos_via - 0.13}] [lindex $pmos_pad 1]
 
-            fingers::via1 $x $nmos_via
-            fingers::via1 $x $gate_track
-            fingers::via1 $x $pmos_via
-            fingers::vertical $x [expr {$j == $gate_pin ? 0 : $nmos_via}] $pmos_via
+            fingers::riser $x $nmos_via $gate_track $pmos_via [expr {$j == $gate_pin}]
             lappend reach $x
         }
         fingers::horizontal $gate_track [tcl::mathfunc::min {*}$reach] [tcl::mathfunc::max {*}$reach]
@@ -244,8 +266,7 @@ proc passives_box {x1 y1 x2 y2} {
 }
 
 proc passives_rect {layer x1 y1 x2 y2} {
-    passives_box $x1 $y1 $x2 $y2
-    paint $layer
+    draw::rect $layer $x1 $y1 $x2 $y2
 }
 
 proc passives_pin {net layer x1 y1 x2 y2} {
@@ -493,9 +514,8 @@ proc pair::rect {layer x1 y1 x2 y2 {grow_x 0} {grow_y 0}} {
     lassign $origin dx dy
     lassign [lsort -real [list $x1 $x2]] left right
     lassign [lsort -real [list $y1 $y2]] bottom top
-    box values [expr {round(($left - $grow_x + $dx) * 200)}] [expr {round(($bottom - $grow_y + $dy) * 200)}] \
-               [expr {round(($right + $grow_x + $dx) * 200)}] [expr {round(($top + $grow_y + $dy) * 200)}]
-    paint $layer
+    draw::rect $layer [expr {$left - $grow_x + $dx}] [expr {$bottom - $grow_y + $dy}] \
+        [expr {$right + $grow_x + $dx}] [expr {$top + $grow_y + $dy}]
 }
 
 # Both metals run 0.03 um past the cut area along the given axis, which
@@ -800,31 +820,22 @@ proc draw_pair {} {
 # Core cell
 # ============================================================================
 
-namespace eval top {}
+namespace eval top {
+    namespace path ::draw
+}
 
 proc top::i {value} {
     return [expr {int(round($value * 200.0))}]
 }
 
-proc top::rect {layer x1 y1 x2 y2} {
-    lassign [lsort -real [list $x1 $x2]] left right
-    lassign [lsort -real [list $y1 $y2]] bottom top
-    box values [i $left] [i $bottom] [i $right] [i $top]
-    paint $layer
-}
-
 # met2 to met3 at one point
 proc top::via2 {x y} {
-    rect metal2 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect via2   [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    draw::stack $x $y metal2 0.25 0.25 metal3 0.25 0.25 via2 0.14 0.14
 }
 
 # met1 to met2 at one point
 proc top::via1 {x y} {
-    rect metal1 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect metal2 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect via1   [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    draw::stack $x $y metal1 0.25 0.25 metal2 0.25 0.25 via1 0.13 0.13
 }
 
 proc top::place {cell x y} {
@@ -892,12 +903,12 @@ foreach net {in rin tia_out ref} {
     set ends {}
     lassign [top::pin $finger_pins $net $finger_x $finger_y] layer x1 y1 x2 y2
     set xf [expr {($x1 + $x2) / 2.0}]
-    top::rect metal2 $x1 $y $x2 $y2
+    draw::rect metal2 $x1 $y $x2 $y2
     top::via2 $xf $y
     lappend ends $xf
     lassign [top::pin $rf_pins $net $rf_x $rf_y] layer x1 y1 x2 y2
     set xr [expr {($x1 + $x2) / 2.0}]
-    top::rect metal2 [expr {$xr - 0.13}] $y1 [expr {$xr + 0.13}] $y
+    draw::rect metal2 [expr {$xr - 0.13}] $y1 [expr {$xr + 0.13}] $y
     top::via2 $xr $y
     lappend ends $xr
     set ends_of($net) $ends
@@ -908,27 +919,27 @@ foreach net {tia_out ref} {
     lassign [top::pin $pair_pins $net $pair_x $pair_y] layer x1 y1 x2 y2
     set y $track($net)
     set xv [expr {$pair_x - 0.35}]
-    top::rect metal2 $xv [expr {$y - 0.2}] [expr {$x1 + 0.3}] [expr {$y + 0.2}]
+    draw::rect metal2 $xv [expr {$y - 0.2}] [expr {$x1 + 0.3}] [expr {$y + 0.2}]
     top::via2 $xv $y
     set left [tcl::mathfunc::min {*}$ends_of($net)]
-    top::rect metal3 [expr {$left - 0.25}] [expr {$y - 0.2}] [expr {$xv + 0.25}] [expr {$y + 0.2}]
+    draw::rect metal3 [expr {$left - 0.25}] [expr {$y - 0.2}] [expr {$xv + 0.25}] [expr {$y + 0.2}]
 }
 
 # in to the cell's left edge
 set y $track(in)
 set right [tcl::mathfunc::max {*}$ends_of(in)]
-top::rect metal3 0 [expr {$y - 0.2}] [expr {$right + 0.25}] [expr {$y + 0.2}]
+draw::rect metal3 0 [expr {$y - 0.2}] [expr {$right + 0.25}] [expr {$y + 0.2}]
 top::terminal in metal3 0 [expr {$y - 0.2}] 0.5 [expr {$y + 0.2}]
 
 # rin down the left edge into the replica's input cell
 set y $track(rin)
 set right [tcl::mathfunc::max {*}$ends_of(rin)]
-top::rect metal3 0.4 [expr {$y - 0.2}] [expr {$right + 0.25}] [expr {$y + 0.2}]
+draw::rect metal3 0.4 [expr {$y - 0.2}] [expr {$right + 0.25}] [expr {$y + 0.2}]
 top::via2 0.65 $y
 lassign [top::pin $rin_pins rin $rin_x $rin_y] layer x1 y1 x2 y2
 set yr [expr {($y1 + $y2) / 2.0}]
-top::rect metal2 0.5 $yr 0.8 $y
-top::rect metal2 0.5 [expr {$yr - 0.25}] [expr {$x1 + 0.5}] [expr {$yr + 0.25}]
+draw::rect metal2 0.5 $yr 0.8 $y
+draw::rect metal2 0.5 [expr {$yr - 0.25}] [expr {$x1 + 0.5}] [expr {$yr + 0.25}]
 
 # ----------------------------------------------------------------------------
 # supplies
@@ -939,21 +950,21 @@ lassign [top::pin $pair_pins vss $pair_x $pair_y] layer px1 py1 px2 py2
 set column [expr {$pair_x + 0.25}]
 lassign [top::pin $rin_pins vss $rin_x $rin_y] layer x1 y1 x2 y2
 set drop [expr {$pair_x - 0.45}]
-top::rect metal2 $x1 [expr {$py1 + 1.5}] $drop [expr {$py1 + 2.5}]
+draw::rect metal2 $x1 [expr {$py1 + 1.5}] $drop [expr {$py1 + 2.5}]
 top::via1 $drop [expr {$py1 + 2.0}]
-top::rect metal1 $drop [expr {$py1 + 1.75}] $column [expr {$py1 + 2.25}]
+draw::rect metal1 $drop [expr {$py1 + 1.75}] $column [expr {$py1 + 2.25}]
 lassign [top::pin $rf_pins vss $rf_x $rf_y] layer x1 y1 x2 y2
-top::rect metal2 $x2 $y1 $drop $y2
+draw::rect metal2 $x2 $y1 $drop $y2
 top::via1 $drop [expr {($y1 + $y2) / 2.0}]
-top::rect metal1 $drop [expr {($y1 + $y2) / 2.0 - 0.25}] $column [expr {($y1 + $y2) / 2.0 + 0.25}]
+draw::rect metal1 $drop [expr {($y1 + $y2) / 2.0 - 0.25}] $column [expr {($y1 + $y2) / 2.0 + 0.25}]
 lassign [top::pin $finger_pins vss $finger_x $finger_y] layer x1 y1 x2 y2
-top::rect metal1 $x2 $y1 [expr {$column + 0.25}] $y2
+draw::rect metal1 $x2 $y1 [expr {$column + 0.25}] $y2
 
 # vdd: the finger row's rail up to the pair's
 lassign [top::pin $pair_pins vdd $pair_x $pair_y] layer px1 py1 px2 py2
 lassign [top::pin $finger_pins vdd $finger_x $finger_y] layer x1 y1 x2 y2
-top::rect metal1 [expr {$x2 - 1.0}] $y1 $x2 $py2
-top::rect metal1 [expr {$x2 - 1.0}] $py1 $px1 $py2
+draw::rect metal1 [expr {$x2 - 1.0}] $y1 $x2 $py2
+draw::rect metal1 [expr {$x2 - 1.0}] $py1 $px1 $py2
 
 # ----------------------------------------------------------------------------
 # ports
@@ -964,7 +975,7 @@ top::terminal vss {*}[top::pin $pair_pins vss $pair_x $pair_y]
 top::terminal pa_p {*}[top::pin $pair_pins pa_p $pair_x $pair_y]
 top::terminal pa_n {*}[top::pin $pair_pins pa_n $pair_x $pair_y]
 lassign [top::pin $pair_pins ib_tail $pair_x $pair_y] layer x1 y1 x2 y2
-top::rect metal2 $x1 0 $x2 $y2
+draw::rect metal2 $x1 0 $x2 $y2
 top::terminal ib_tail metal2 $x1 0 $x2 0.5
 lassign [top::pin $rin_pins nbias $rin_x $rin_y] layer x1 y1 x2 y2
 top::terminal nbias metal2 $x1 $y1 $x2 $y2

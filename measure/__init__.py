@@ -3,6 +3,9 @@
 # ----------------------------------------------------------------------------
 
 import re
+import sys
+
+import numpy as np
 
 # ----------------------------------------------------------------------------
 # Errors and numbers
@@ -37,3 +40,21 @@ def parse_value(text):
     if suffix:
         value *= SCALE_SUFFIXES[suffix.lower()]
     return value
+
+
+# ----------------------------------------------------------------------------
+# Output
+# ----------------------------------------------------------------------------
+
+def check_finite(figures):
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            raise MeasureError(f"{name} is not finite")
+
+
+def print_figures(program, figures, notes):
+    """Notes to stderr, then one 'name = value' line a figure."""
+    for note in notes:
+        print(f"{program}: {note}", file=sys.stderr)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")

@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from . import MeasureError, parse_value
+from . import MeasureError, check_finite, parse_value, print_figures
 from .frequency import ac_figures, loop_figures, midband_magnitude, return_ratio, ripple_figures
 from .waveform import pulse_figures, settle_time
 from .netlist import resistor_multipliers
@@ -196,9 +196,7 @@ def main(argv=None):
         args = build_parser().parse_args(argv)
         with np.errstate(divide="raise", invalid="raise", over="raise"):
             figures, notes = args.run(args)
-        for name, value in figures.items():
-            if not np.isfinite(value):
-                raise MeasureError(f"{name} is not finite")
+        check_finite(figures)
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1
@@ -206,10 +204,7 @@ def main(argv=None):
         print(f"measure: {type(error).__name__}: {error}".replace("\n", " "), file=sys.stderr)
         return 1
 
-    for note in notes:
-        print(f"measure: {note}", file=sys.stderr)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures("measure", figures, notes)
     return 0
 
 

@@ -23,7 +23,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import MeasureError, parse_value
+from . import MeasureError, check_finite, parse_value, print_figures
 from .frequency import loop_figures, return_ratio
 from .netlist import broken_cell, without_cell
 from .wrdata import read_wrdata
@@ -102,19 +102,13 @@ def main(argv=None):
         freq, vectors = read_wrdata(data, "frequency", LOOP_VECTORS, complex_vectors=True)
         with np.errstate(divide="raise", invalid="raise", over="raise"):
             figures, notes = loop_figures(freq, return_ratio(*(vectors[name] for name in LOOP_VECTORS)))
-        for name, value in figures.items():
-            if not np.isfinite(value):
-                raise MeasureError(f"{name} is not finite")
+        check_finite(figures)
     except MeasureError as error:
         print(f"shunt_loop: {error}", file=sys.stderr)
         return 1
 
-    for model, total in sorted(moved.items()):
-        print(f"shunt_loop: opened {total:g} um of {model} drains on {args.drain}", file=sys.stderr)
-    for note in notes:
-        print(f"shunt_loop: {note}", file=sys.stderr)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    opened = [f"opened {total:g} um of {model} drains on {args.drain}" for model, total in sorted(moved.items())]
+    print_figures("shunt_loop", figures, opened + notes)
     return 0
 
 
