@@ -47,35 +47,50 @@ the replica's 0.5 pF MIM and fixed sink, and the post-amplifier pair as a cross-
 interleaved loads and a tail mirror of equal fingers.
 
 ## 2 Results
+
 The next table gives the worst figure of each row over its photocurrents (0 and 50 uA, offset
 also 25 uA) at each corner. Every figure is from `signoff run signoff/temvor.toml` as `.ci/run`
-runs it, on the sources of commit 6bc2e49, with every block simulated from its schematic (the
-core is not drawn yet). The limits are the specification's.
+runs it, on the sources of commit 5393bf5. Every row ran on the extracted core, with restore and
+the followers simulated from their schematics, as the specification asks (sign-off labels such a
+mixed run "on the schematic" in its table). The limits are the specification's, except those of
+the project rows loop_balance and ripple.
 
 | row | limit | tt | slow | fast | unit |
 |---|---|---|---|---|---|
-| zt, differential transimpedance | at least 66 | 72.5 | 74.9 | 69.0 | dBOhm |
-| bw, -3 dB bandwidth | at least 200 | 1184 | 1125 | 1075 | MHz |
-| peaking | at most 2 | 0.12 | 0.13 | 0.11 | dB |
-| noise, 1 kHz to 200 MHz | at most 200 | 95.8 | 80.4 | 120.6 | nA rms |
-| loop_pm, restoration loop | at least 55 | 87.7 | 87.3 | 88.2 | deg |
+| zt, differential transimpedance | at least 66 | 72.3 | 74.7 | 68.9 | dBOhm |
+| bw, -3 dB bandwidth | at least 200 | 1068 | 946 | 1027 | MHz |
+| peaking | at most 2 | 0.11 | 0.33 | 0.10 | dB |
+| noise, 1 kHz to 200 MHz | at most 200 | 107.5 | 93.9 | 130.1 | nA rms |
+| loop_pm, restoration loop | at least 55 | 87.8 | 87.4 | 88.2 | deg |
 | offset after the loop | within 15 | -0.34 | -0.33 | -0.35 | mV |
 | offset_mismatch, 200 seeded runs | at least 0.98 | | 1.00 | | yield |
-| supply current | at most 8 | 4.47 | | | mA |
-| function_tt, pulse against AC | at most 10 | 2.0 | | | % |
-| function, train from a supply ramp | at most 10 | 2.9 | 3.4 | 1.8 | % |
-| startup, supply ramp to 15 mV | at most 200 | 26.4 | 27.4 | 27.3 | us |
-| startup_offset, with -6 uA offset | at most 200 | 10.0 | 10.0 | 0.0 | us |
-| core_pm, core shunt loop | at least 45 | 67.5 | 59.8 | 76.2 | deg |
-| replica_pm, replica shunt loop | at least 45 | 86.8 | 84.1 | 90.9 | deg |
+| supply current | at most 8 | 5.50 | | | mA |
+| function_tt, pulse against AC | at most 10 | 1.34 | | | % |
+| function, train from a supply ramp | at most 10 | 1.78 | 2.54 | 1.13 | % |
+| startup, supply ramp to 15 mV | at most 200 | 26.8 | 28.0 | 27.4 | us |
+| startup_offset, with -6 uA offset | at most 200 | 0 | 0 | 0 | us |
+| core_pm, core shunt loop | at least 45 | 69.0 | 62.3 | 77.3 | deg |
+| replica_pm, replica shunt loop | at least 45 | 72.2 | 65.4 | 79.8 | deg |
+| loop_balance, loop bench operating point | at most 15 | 0.34 | 0.33 | 0.35 | mV |
+| ripple, input-referred supply sensitivity | at most 20 | 12.3 | 38.4 | 38.0 | nA/mV |
 | model_zt, model against chain | at most 0.5 | | | | dB |
 
-model_zt is not measured, because the Verilog-A model is not written yet. It stands in
-`signoff/pending` with the drawn core, its layout fault, the model, its fault and the datasheet,
-so the run ends SIGNOFF OPEN. The stretch rows read 1075 MHz (bw_stretch, at least 300) and
-103.6 nA at 0 uA (noise_stretch, at most 120). A startup of 0 us means that the output stayed
-within 15 mV through the whole supply ramp. The offset row is the systematic offset, and the
-output offset has a sigma of 1.68 mV over the 200 seeded runs at slow (largest 4.6 mV).
+The stretch rows read 946 MHz at slow (bw_stretch, at least 300) and 115.4 nA at fast
+(noise_stretch, at most 120), both at 0 uA. A startup of 0 us means that the output stayed
+within 15 mV through the whole supply ramp. The offset row is the systematic offset. Over the
+200 seeded runs at slow the output offset has a sigma of 1.73 mV (largest 6.35 mV), with a
+mismatch draw for every drawn finger, because the extraction keeps each finger as its own device.
+
+The drawn core has its own configuration, `signoff/core.toml`, whose run on the same sources
+ends SIGNOFF PASS: zero DRC errors in Magic and KLayout, an LVS match, an area of 2647.5 um2, the
+planted layout fault caught by LVS, and the core's own transimpedance to `pa_p - pa_n` with
+followers as its loads (core_zt, at least 67 dBOhm) at 73.5, 75.9 and 70.2 dBOhm at tt, slow and
+fast (extracted, 0 uA).
+
+The ripple row is missed at slow and fast and stands in `signoff/pending` after three recorded
+attempts (`doc/notes/supply-ripple.md`). model_zt is not measured, because the Verilog-A model
+is not written yet. Both are on the open list with the model, its fault, the datasheet and the
+specification's later step, so the run ends SIGNOFF OPEN.
 
 ## 3 Ports
 
@@ -93,15 +108,18 @@ pins and count in the supply current.
 
 ## 4 Use
 
-The two commands are:
+The main commands are listed in the next table.
 
-```
-make sim     # the whole chain's pulse bench at tt, with its figures
-make test    # pytest, then signoff run on each configuration in signoff/
-```
+| command | what it does |
+|---|---|
+| make sim | the whole chain's pulse bench at tt, with its figures |
+| make layout | draws the core with Magic from `layout/core.tcl` into `build/layout/core.gds` |
+| make extracted | extracts the core (`signoff extract`) and checks that no kit resistor carries m= |
+| make test | the open list, pytest, the layout, its extraction, then `signoff run` on each configuration in `signoff/` |
+| make rails | outside CI, the loop's start-up from each OTA output rail at every corner |
+| make crossings | outside CI, the core's benches at five crossings of the specification's ranges |
 
-`.ci/run` installs what the checks use and runs `make test`. `make rails` runs the loop's
-start-up from each OTA output rail at every corner, outside CI.
+`.ci/run` installs what the checks use and runs `make test`.
 
 ## 5 Tools
 
@@ -110,5 +128,5 @@ The project needs:
   judges each figure against the specification's limits. Only a last line of SIGNOFF PASS is
   signed off. SIGNOFF OPEN means that every failing item is on the open list
   `signoff/pending`, which `make test` prints.
-- ngspice (45 was used) and the SKY130 PDK (sky130A) under `PDK_ROOT`.
+- ngspice (45 was used), Magic (8.3) and the SKY130 PDK (sky130A) under `PDK_ROOT`.
 - Python 3.11 with numpy, scipy and pytest for the measurement code in `measure/`.
