@@ -6,7 +6,7 @@
 deck and prints its phase margin.
 
     python3 -m measure.shunt_loop DECK --cell core --gate in --drain tia_out \\
-        --expect sky130_fd_pr__nfet_01v8_lvt=14.4 --data core_loop.dat
+        --expect sky130_fd_pr__nfet_01v8_lvt=14.4 --data shunt_loop.dat
 
 The deck includes netlist.spice, which this command writes into the run
 folder: sign-off's header, the average photocurrent as .param iavg, and the

@@ -1,49 +1,0 @@
-* Temvor replica_loop: return ratio of the replica's shunt-feedback loop
-
-* netlist.spice is written by measure.shunt_loop: the corner's header, iavg,
-* and the signed-off cells with the replica's inverter drain opened onto the
-* extra port ref_drain, next to ref
-.include netlist.spice
-
-* supply and bench references
-vdd     vdd 0 {vdd}
-iibtail vdd ib_tail 20u
-iibota  vdd ib_ota  5u
-iibbuf  vdd ib_buf  20u
-
-* photodiode
-iph 0 in dc {iavg}
-cpd in 0 0.5p
-
-* converter inputs
-cloadp outp 0 1p
-cloadn outn 0 1p
-
-xcore    in pa_p pa_n ib_ota ib_tail vdd 0 break ref core
-xrestore outp outn in ib_ota vdd 0 restore
-xbufp    pa_p outp ib_buf vdd 0 out_buffer
-xbufn    pa_n outn ib_buf vdd 0 out_buffer
-
-* Tian probe
-vprobe break ref dc 0 ac 1
-iprobe 0 break dc 0 ac 0
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=8
-
-ac dec 40 10k 30g
-set voltage_run = $curplot
-alter vprobe acmag=0
-alter iprobe acmag=1
-ac dec 40 10k 30g
-let v1 = {$voltage_run}.v(break)
-let i1 = {$voltage_run}.i(vprobe)
-let v2 = v(break)
-let i2 = i(vprobe)
-wrdata replica_loop.dat v1 i1 v2 i2
-.endc
-
-.end
