@@ -50,7 +50,7 @@ interleaved loads and a tail mirror of equal fingers.
 
 The next table gives the worst figure of each row over its photocurrents (0 and 50 uA, offset
 also 25 uA) at each corner. Every figure is from `signoff run signoff/temvor.toml` as `.ci/run`
-runs it, on the sources of commit 5393bf5. Every row ran on the extracted core, with restore and
+runs it, on the sources of commit 6e577ec. Every row ran on the extracted core, with restore and
 the followers simulated from their schematics, as the specification asks (sign-off labels such a
 mixed run "on the schematic" in its table). The limits are the specification's, except those of
 the project rows loop_balance and ripple.
@@ -75,7 +75,7 @@ the project rows loop_balance and ripple.
 | ripple, input-referred supply sensitivity | at most 20 | 12.3 | 38.4 | 38.0 | nA/mV |
 | model_zt, model against chain | at most 0.5 | | | | dB |
 
-The stretch rows read 946 MHz at slow (bw_stretch, at least 300) and 115.4 nA at fast
+The stretch rows read 949 MHz at slow (bw_stretch, at least 300) and 115.4 nA at fast
 (noise_stretch, at most 120), both at 0 uA. A startup of 0 us means that the output stayed
 within 15 mV through the whole supply ramp. The offset row is the systematic offset. Over the
 200 seeded runs at slow the output offset has a sigma of 1.73 mV (largest 6.35 mV), with a
