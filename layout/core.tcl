@@ -914,14 +914,17 @@ foreach net {in rin tia_out ref} {
     set ends_of($net) $ends
 }
 
-# tia_out and ref into the pair, one mirror-image pair of tracks
+# tia_out and ref into the pair
+# Both tracks start at the leftmost of their four ends, so the pair's two
+# gates see the same length of metal3 even though ref's own ends lie further
+# right.
+set left [tcl::mathfunc::min {*}$ends_of(tia_out) {*}$ends_of(ref)]
 foreach net {tia_out ref} {
     lassign [top::pin $pair_pins $net $pair_x $pair_y] layer x1 y1 x2 y2
     set y $track($net)
     set xv [expr {$pair_x - 0.35}]
     draw::rect metal2 $xv [expr {$y - 0.2}] [expr {$x1 + 0.3}] [expr {$y + 0.2}]
     top::via2 $xv $y
-    set left [tcl::mathfunc::min {*}$ends_of($net)]
     draw::rect metal3 [expr {$left - 0.25}] [expr {$y - 0.2}] [expr {$xv + 0.25}] [expr {$y + 0.2}]
 }
 
