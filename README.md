@@ -50,7 +50,7 @@ interleaved loads and a tail mirror of equal fingers.
 
 The next table gives the worst figure of each row over its photocurrents (0 and 50 uA, offset
 also 25 uA) at each corner. Every figure is from `signoff run signoff/temvor.toml` as `.ci/run`
-runs it, on the sources of commit 6e577ec. Every row ran on the extracted core, with restore and
+runs it, on the sources of commit 9b6f2ae. Every row ran on the extracted core, with restore and
 the followers simulated from their schematics, as the specification asks (sign-off labels such a
 mixed run "on the schematic" in its table). The limits are the specification's, except those of
 the project rows loop_balance and ripple.
@@ -58,9 +58,9 @@ the project rows loop_balance and ripple.
 | row | limit | tt | slow | fast | unit |
 |---|---|---|---|---|---|
 | zt, differential transimpedance | at least 66 | 72.3 | 74.7 | 68.9 | dBOhm |
-| bw, -3 dB bandwidth | at least 200 | 1068 | 946 | 1027 | MHz |
-| peaking | at most 2 | 0.11 | 0.33 | 0.10 | dB |
-| noise, 1 kHz to 200 MHz | at most 200 | 107.5 | 93.9 | 130.1 | nA rms |
+| bw, -3 dB bandwidth | at least 200 | 1068 | 945 | 1028 | MHz |
+| peaking | at most 2 | 0.11 | 0.34 | 0.10 | dB |
+| noise, 1 kHz to 200 MHz | at most 200 | 107.5 | 94.0 | 130.1 | nA rms |
 | loop_pm, restoration loop | at least 55 | 87.8 | 87.4 | 88.2 | deg |
 | offset after the loop | within 15 | -0.34 | -0.33 | -0.35 | mV |
 | offset_mismatch, 200 seeded runs | at least 0.98 | | 1.00 | | yield |
@@ -70,9 +70,9 @@ the project rows loop_balance and ripple.
 | startup, supply ramp to 15 mV | at most 200 | 26.8 | 28.0 | 27.4 | us |
 | startup_offset, with -6 uA offset | at most 200 | 0 | 0 | 0 | us |
 | core_pm, core shunt loop | at least 45 | 69.0 | 62.3 | 77.3 | deg |
-| replica_pm, replica shunt loop | at least 45 | 72.2 | 65.4 | 79.8 | deg |
+| replica_pm, replica shunt loop | at least 45 | 72.2 | 65.4 | 79.7 | deg |
 | loop_balance, loop bench operating point | at most 15 | 0.34 | 0.33 | 0.35 | mV |
-| ripple, input-referred supply sensitivity | at most 20 | 12.3 | 38.4 | 38.0 | nA/mV |
+| ripple, input-referred supply sensitivity | at most 20 | 12.4 | 38.4 | 38.0 | nA/mV |
 | model_zt, model against chain | at most 0.5 | | | | dB |
 
 The stretch rows read 949 MHz at slow (bw_stretch, at least 300) and 115.4 nA at fast

@@ -30,8 +30,8 @@ Fix: the replica is a whole copy of the core (four fingers, the same Rf, 0.5 pF 
 a 10 uA fixed sink), and `ref` is its output. This costs 1.1 mA (5.58 mA at tt against the
 specification's 8 mA) and keeps the noise within 10 nA of the first cut.
 
-On the drawn core the row reads 12.3, 38.4 and 38.0 nA per mV at tt, slow and fast, and the
-noise 107.5, 93.9 and 130.1 nA (`signoff run signoff/temvor.toml` on commit 5393bf5, extracted).
+On the drawn core the row reads 12.4, 38.4 and 38.0 nA per mV at tt, slow and fast, and the
+noise 107.5, 94.0 and 130.1 nA (`signoff run signoff/temvor.toml` on commit 9b6f2ae, extracted).
 The ripple row is still missed at slow and fast. With an ideal 0.5 pF in place of the replica's
 MIM capacitor the same bench reads 12.6 nA per mV at slow and 14.1 nA per mV at fast, so the
 remainder is the MIM's process spread against the photodiode's fixed capacitance, which no
