@@ -869,25 +869,26 @@ set rf_pins     [draw_rf]
 set rin_pins    [draw_replica_input]
 set pair_pins   [draw_pair]
 
-
 cellname create core
 load core
 units internal
 snap internal
 
 # placement
-set rin_x    2.0
-set rin_y    0.0
-set rf_x     1.6
-set rf_y    17.0
-set pair_x  24.0
-set pair_y   4.74
-set track(ref)      [expr {$pair_y + 27.865}]
-set track(tia_out)  [expr {$pair_y + 28.935}]
-set track(in)       [expr {$track(ref) - 1.2}]
-set track(rin)      [expr {$track(in) - 1.2}]
-set finger_x  0.6
-set finger_y [expr {$track(tia_out) + 1.0}]
+# The channel's tia_out and ref tracks sit at the heights of the pair's gate
+# pins, so that both run straight into the pair.
+set rin_x             2.0
+set rin_y             0.0
+set rf_x              1.6
+set rf_y             17.0
+set pair_x           24.0
+set pair_y            4.74
+set track(ref)       [expr {$pair_y + 27.865}]
+set track(tia_out)   [expr {$pair_y + 28.935}]
+set track(in)        [expr {$track(ref) - 1.2}]
+set track(rin)       [expr {$track(in) - 1.2}]
+set finger_x          0.6
+set finger_y         [expr {$track(tia_out) + 1.0}]
 
 top::place core_rin     $rin_x    $rin_y
 top::place core_rf      $rf_x     $rf_y
