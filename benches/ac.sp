@@ -36,6 +36,10 @@ print tail_v tia_out_v sink_gate_v
 ac dec 40 100 10g
 let zdiff = v(outp) - v(outn)
 wrdata ac.dat zdiff
+
+* the core alone, at its own outputs with the followers as loads
+let zdiff = v(xdut.pa_p) - v(xdut.pa_n)
+wrdata core_zt.dat zdiff
 .endc
 
 .end

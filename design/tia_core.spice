@@ -5,10 +5,10 @@
 * inverter finger, shared by the core and the replica
 * Each finger is drawn as two gates around one drain, which the junction
 * areas follow. The NMOS is kept narrow so that it takes at least 0.25 V of drive at slow
-* (trip point 0.84 V), which leaves the post-amplifier tail its headroom.
+* (trip point 0.86 V), which leaves the post-amplifier tail its headroom.
 .subckt tia_finger in out vdd vss
 xn out in vss vss sky130_fd_pr__nfet_01v8_lvt w=3.6  l=0.15 ad=0.882 as=0.882 pd=4.58  ps=4.58    $ 0.37 mA a finger at tt
-xp out in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14.4 l=0.35 ad=2.088 as=2.088 pd=14.98 ps=14.98   $ 4x the NMOS width puts the trip point at 0.94 V at tt
+xp out in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14.4 l=0.35 ad=2.088 as=2.088 pd=14.98 ps=14.98   $ 4x the NMOS width puts the trip point at 0.95 V at tt
 .ends tia_finger
 
 * Rf unit, one size for the core and the replica
