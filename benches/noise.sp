@@ -25,6 +25,10 @@ set num_threads=1
 
 op
 noise v(outp,outn) iph dec 40 1k 200meg
+set wr_singlescale
+set wr_vecnames
+setplot noise1
+wrdata noise.dat inoise_spectrum onoise_spectrum
 setplot noise2
 let in_rms_na = inoise_total * 1e9
 let out_rms_uv = onoise_total * 1e6
