@@ -95,6 +95,25 @@ def ac_figures(freq, zdiff, midband):
     }
 
 
+def lower_corner(freq, response, midband):
+    """Lower -3 dB point, searched from the midband downwards."""
+    magnitude = np.abs(response)
+    zmid = log_interpolate(freq, magnitude, midband)
+    target = zmid / np.sqrt(2)
+
+    below = freq < midband
+    sweep = np.concatenate((freq[below], [midband]))[::-1]
+    level = np.concatenate((magnitude[below], [zmid]))[::-1]
+    crossed = np.nonzero(level <= target)[0]
+    if crossed.size == 0:
+        raise MeasureError(f"response stays above -3 dB down to {freq[0]:g} Hz")
+
+    k = crossed[0]
+    x = np.log10(sweep[k - 1 : k + 1])
+    y = np.log10(level[k - 1 : k + 1])
+    return 10 ** (x[0] + (np.log10(target) - y[0]) * (x[1] - x[0]) / (y[1] - y[0]))
+
+
 # ----------------------------------------------------------------------------
 # Supply rejection
 # ----------------------------------------------------------------------------

@@ -17,7 +17,6 @@ probe's vectors to the data file.
 
 import argparse
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -26,6 +25,7 @@ import numpy as np
 from . import MeasureError, check_finite, parse_value, print_figures
 from .frequency import loop_figures, return_ratio
 from .netlist import broken_cell, without_cell
+from .spice import environment, run_deck
 from .wrdata import read_wrdata
 
 LOOP_VECTORS = ["v1", "i1", "v2", "i2"]
@@ -46,13 +46,6 @@ def width(text):
         raise argparse.ArgumentTypeError(str(error)) from None
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise MeasureError(f"{name} is not set")
-    return value
-
-
 def write_netlist(args, folder):
     netlist = Path(environment("SIGNOFF_NETLIST")).read_text()
     header = Path(environment("SIGNOFF_HEADER")).read_text()
@@ -62,26 +55,6 @@ def write_netlist(args, folder):
     text = header + f"\n.param iavg={iavg:.6g}\n" + without_cell(netlist, args.cell) + "\n".join(lines) + "\n"
     (folder / "netlist.spice").write_text(text)
     return moved
-
-
-def run_deck(args, folder):
-    deck = folder / "run.sp"
-    deck.write_text(Path(args.deck).read_text())
-    data = folder / args.data
-    if data.exists():
-        data.unlink()
-
-    with open(folder / "run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    log_text = (folder / "run.log").read_text(errors="replace")
-    if result.returncode != 0:
-        raise MeasureError(f"ngspice exited with {result.returncode}, see {folder / 'run.log'}")
-    for line in log_text.splitlines():
-        if line.lower().startswith("error") or "simulation interrupted" in line.lower():
-            raise MeasureError(f"ngspice: {line.strip()}")
-    if not data.is_file():
-        raise MeasureError(f"{args.data} was not written, see {folder / 'run.log'}")
-    return data
 
 
 def main(argv=None):
@@ -97,7 +70,8 @@ def main(argv=None):
         args = parser.parse_args(argv)
         folder = Path(environment("SIGNOFF_DIR"))
         moved = write_netlist(args, folder)
-        data = run_deck(args, folder)
+        run_deck(args.deck, folder, [args.data])
+        data = folder / args.data
 
         freq, vectors = read_wrdata(data, "frequency", LOOP_VECTORS, complex_vectors=True)
         with np.errstate(divide="raise", invalid="raise", over="raise"):

@@ -1,0 +1,127 @@
+// ----------------------------------------------------------------------------
+// temvor.va    behavioural model of the Temvor front end
+// ----------------------------------------------------------------------------
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+module temvor(in, outp, outn, vdd, vss, ib_tail, ib_ota, ib_buf);
+
+inout in, outp, outn, vdd, vss, ib_tail, ib_ota, ib_buf;
+electrical in, outp, outn, vdd, vss, ib_tail, ib_ota, ib_buf;
+electrical amp, tia, post, post_rate, ota, gate, enoise, ota_noise;
+
+// ----------------------------------------------------------------------------
+// Parameters
+// ----------------------------------------------------------------------------
+
+// shunt-feedback inverter
+parameter real vin0     = 0.9     from (0:inf);   // trip point, the input's DC level
+parameter real rf       = 5k      from (0:inf);   // feedback resistance
+parameter real a0       = 10      from (0:inf);   // inverter gain, inverting
+parameter real fa       = 1G      from (0:inf);   // inverter pole
+parameter real cin      = 100f    from [0:inf);   // input capacitance
+parameter real cf       = 0       from [0:inf);   // feedback capacitance
+
+// post-amplifier, differential, second order
+parameter real gpa      = 1;                      // gain, signed
+parameter real fpa      = 3G      from (0:inf);   // natural frequency
+parameter real qpa      = 0.5     from (0:inf);
+
+// followers
+parameter real gf       = 0.8     from (0:inf);
+parameter real rout     = 100     from (0:inf);
+parameter real cout     = 0       from [0:inf);
+parameter real vcm      = 0.7;                    // output common mode
+
+// restoration integrator
+parameter real a_ota    = 1e4     from (0:inf);
+parameter real f_ota1   = 1       from (0:inf);
+parameter real f_ota2   = 1M      from (0:inf);
+parameter real vg_ref   = 0.5;                    // gate voltage at balance
+
+// sink law, a power of the softplus of the gate voltage
+parameter real sink_is  = 10u     from (0:inf);
+parameter real sink_vt  = 0.5;
+parameter real sink_vs  = 0.05    from (0:inf);
+parameter real sink_p   = 1       from (0:inf);
+parameter real i_balance = 10u    from [0:inf);   // sink current with no photocurrent
+
+// noise densities
+parameter real noise_in  = 0      from [0:inf);   // input current, A^2/Hz
+parameter real noise_flicker = 0  from [0:inf);   // input current, A^2 at 1 Hz
+parameter real noise_amp = 0      from [0:inf);   // inverter input voltage, V^2/Hz
+parameter real noise_sink0 = 0    from [0:inf);   // sink current, A^2/Hz
+parameter real noise_sink1 = 0    from [0:inf);   // its rise, A^2/Hz per A of sink current
+parameter real noise_ota   = 0    from [0:inf);   // integrator input voltage, V^2/Hz
+parameter real noise_ota_flicker = 0 from [0:inf); // the same, V^2 at 1 Hz
+
+// output offset
+parameter real offset       = 0;                  // differential, V
+parameter real offset_sigma = 0   from [0:inf);   // mismatch sigma, V
+parameter real offset_draw  = 0;                  // draw, in sigmas
+
+// pins
+parameter real r_ib_tail = 30k    from (0:inf);
+parameter real r_ib_ota  = 120k   from (0:inf);
+parameter real r_ib_buf  = 30k    from (0:inf);
+parameter real idd       = 0      from [0:inf);
+
+real vdiff, vg, x, sink_total;
+
+analog begin
+
+  // shunt-feedback inverter
+  I(in, vss)   <+ cin * ddt(V(in, vss));
+  I(in, tia)   <+ V(in, tia) / rf + cf * ddt(V(in, tia));
+
+  I(amp, vss)  <+ V(amp, vss) + a0 * (V(in, vss) + V(enoise, vss) - vin0);
+  I(amp, vss)  <+ ddt(V(amp, vss)) / (`M_TWO_PI * fa);
+  V(tia, vss)  <+ vin0 + V(amp, vss);
+
+  // post-amplifier
+  I(post, vss)      <+ ddt(V(post, vss)) / (`M_TWO_PI * fpa) - V(post_rate, vss);
+  I(post_rate, vss) <+ ddt(V(post_rate, vss)) / (`M_TWO_PI * fpa)
+                       - gpa * (V(tia, vss) - vin0) + V(post, vss) + V(post_rate, vss) / qpa;
+
+  // followers
+  I(outp, vss) <+ (V(outp, vss) - vcm - gf * V(post, vss) / 2) / rout + cout * ddt(V(outp, vss));
+  I(outn, vss) <+ (V(outn, vss) - vcm + gf * V(post, vss) / 2) / rout + cout * ddt(V(outn, vss));
+
+  // restoration integrator
+  vdiff = V(outp, outn) + V(ota_noise, vss) - offset - offset_draw * offset_sigma;
+  I(ota, vss)  <+ V(ota, vss) - a_ota * vdiff;
+  I(ota, vss)  <+ ddt(V(ota, vss)) / (`M_TWO_PI * f_ota1);
+  I(gate, vss) <+ V(gate, vss) - V(ota, vss);
+  I(gate, vss) <+ ddt(V(gate, vss)) / (`M_TWO_PI * f_ota2);
+
+  // photocurrent sink
+  // The replica's own sink sets the balance, so the sink carries i_balance
+  // with no photocurrent and can give back up to i_balance.
+  vg = vg_ref + V(gate, vss);
+  x  = (vg - sink_vt) / sink_vs;
+  if (x > 40)
+    sink_total = sink_is * pow(x, sink_p);
+  else
+    sink_total = sink_is * pow(ln(1 + exp(x)), sink_p);
+  I(in, vss)   <+ sink_total - i_balance;
+
+  // noise
+  I(enoise, vss) <+ V(enoise, vss);
+  I(enoise, vss) <+ white_noise(noise_amp, "amplifier");
+  I(in, vss)     <+ white_noise(noise_in, "input");
+  I(in, vss)     <+ flicker_noise(noise_flicker, 1, "flicker");
+  I(in, vss)     <+ white_noise(noise_sink0 + noise_sink1 * max(sink_total, 0), "sink");
+  I(ota_noise, vss) <+ V(ota_noise, vss);
+  I(ota_noise, vss) <+ white_noise(noise_ota, "integrator");
+  I(ota_noise, vss) <+ flicker_noise(noise_ota_flicker, 1, "integrator_flicker");
+
+  // pins
+  I(ib_tail, vss) <+ V(ib_tail, vss) / r_ib_tail;
+  I(ib_ota, vss)  <+ V(ib_ota, vss) / r_ib_ota;
+  I(ib_buf, vss)  <+ V(ib_buf, vss) / r_ib_buf;
+  I(vdd, vss)     <+ idd;
+
+end
+
+endmodule
