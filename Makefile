@@ -7,7 +7,7 @@ PDK_ROOT ?= /opt/pdk
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test pytest layout extracted signoff pending rails crossings clean
+.PHONY: sim test pytest layout extracted signoff pending rails crossings plots clean
 
 # whole chain, pulse bench at tt
 sim:
@@ -54,6 +54,12 @@ crossings: layout
 	    signoff sim benches/extra/extra.toml $$bench --corner $$corner --samples 0; \
 	  done; \
 	done
+
+# outside CI: datasheet curves from a sign-off run, RUN=FOLDER for another
+RUN := build/signoff/temvor/spec
+
+plots:
+	$(PYTHON) doc/plots.py $(RUN)
 
 clean:
 	rm -rf build

@@ -21,7 +21,7 @@ import numpy as np
 
 from . import MeasureError, check_finite, print_figures
 from .fit import (amplifier_noise, at_frequency, fit_follower, fit_input_noise, fit_integrator, fit_stage,
-                  fit_sink, fit_tia, signed_real, sink_noise, worst, zt_error_db)
+                  fit_sink, fit_tia, sink_noise, worst, zt_error_db)
 from .frequency import ac_figures, lower_corner
 from .spice import environment, run_deck, top_level
 from .wrdata import read_table, read_wrdata
@@ -184,30 +184,44 @@ def noise_total(folder, name):
     return float(np.sqrt(np.trapezoid(spectrum["inoise_spectrum"] ** 2, freq)))
 
 
+def secondary_figures(folder, name, current, freq, response):
+    """Bandwidth, peaking, high-pass corner and noise, for comparison only."""
+    figures = ac_figures(freq, response, MIDBAND)
+    return {
+        f"{name}_zt_dbohm_{current}":     figures["zt_dbohm"],
+        f"{name}_bw_mhz_{current}":       figures["bw_mhz"],
+        f"{name}_peaking_db_{current}":   figures["peaking_db"],
+        f"{name}_highpass_khz_{current}": lower_corner(freq, response, MIDBAND) / 1e3,
+        f"{name}_noise_na_{current}":     noise_total(folder, f"compare_{name}_noise_{current}.dat") * 1e9,
+    }
+
+
 def compare(folder, decks):
+    """zt_error_db, then the figures that only describe the two circuits.
+
+    A chain that a wiring slip has broken may have no high-pass corner or no
+    bandwidth to read, so those figures are left out with a note, while the
+    error of the midband transimpedance is always printed.
+    """
     outputs = []
     for current in CURRENTS:
         outputs += [f"compare_ac_{current}.dat", f"compare_chain_noise_{current}.dat",
                     f"compare_model_noise_{current}.dat"]
     run_deck(decks / "compare.sp", folder, outputs, "compare.log")
 
+    errors = {}
     figures = {}
-    errors = []
+    notes = []
     for current in CURRENTS:
         freq, response = read_wrdata(folder / f"compare_ac_{current}.dat", "frequency", ["chain", "model"], True)
-        values = {}
+        midband = {name: at_frequency(freq, response[name], MIDBAND).real for name in ("chain", "model")}
+        errors[f"zt_error_db_{current}"] = zt_error_db(midband["model"], midband["chain"])
         for name in ("chain", "model"):
-            midband = signed_real(at_frequency(freq, response[name], MIDBAND), f"the {name}'s transimpedance")
-            values[name] = midband
-            upper = ac_figures(freq, response[name], MIDBAND)
-            figures[f"{name}_zt_dbohm_{current}"] = upper["zt_dbohm"]
-            figures[f"{name}_bw_mhz_{current}"] = upper["bw_mhz"]
-            figures[f"{name}_peaking_db_{current}"] = upper["peaking_db"]
-            figures[f"{name}_highpass_khz_{current}"] = lower_corner(freq, response[name], MIDBAND) / 1e3
-            figures[f"{name}_noise_na_{current}"] = noise_total(folder, f"compare_{name}_noise_{current}.dat") * 1e9
-        errors.append(zt_error_db(values["model"], values["chain"]))
-        figures[f"zt_error_db_{current}"] = errors[-1]
-    return {"zt_error_db": worst(errors), **figures}
+            try:
+                figures.update(secondary_figures(folder, name, current, freq, response[name]))
+            except MeasureError as error:
+                notes.append(f"{name} at {current}A: figures left out, {error}")
+    return {"zt_error_db": worst(errors.values()), **errors, **figures}, notes
 
 
 def main(argv=None):
@@ -226,13 +240,13 @@ def main(argv=None):
         write_card(folder, card)
         compile_model(folder, args.model)
         with np.errstate(divide="raise", invalid="raise", over="raise"):
-            figures = compare(folder, args.decks)
+            figures, compare_notes = compare(folder, args.decks)
         check_finite(figures)
     except MeasureError as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1
 
-    notes = [f"fit of the {name}: rms log error {value:.3g}" for name, value in rms.items()]
+    notes = [f"fit of the {name}: rms log error {value:.3g}" for name, value in rms.items()] + compare_notes
     print_figures("model_bench", figures, notes)
     return 0
 

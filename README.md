@@ -118,6 +118,7 @@ The main commands are listed in the next table.
 | make test | the open list, pytest, the layout, its extraction, then `signoff run` on each configuration in `signoff/` |
 | make rails | outside CI, the loop's start-up from each OTA output rail at every corner |
 | make crossings | outside CI, the core's benches at five crossings of the specification's ranges |
+| make plots | outside CI, the datasheet's curves and layout view in `doc/plots/`, from the sign-off run in `build/signoff/temvor/spec` (`RUN=FOLDER` for another) |
 
 `.ci/run` installs what the checks use and runs `make test`.
 
@@ -130,3 +131,5 @@ The project needs:
   `signoff/pending`, which `make test` prints.
 - ngspice (45 was used), Magic (8.3) and the SKY130 PDK (sky130A) under `PDK_ROOT`.
 - Python 3.11 with numpy, scipy and pytest for the measurement code in `measure/`.
+- matplotlib for `doc/plots.py`, and KLayout's Python module in the Python named by `PYTHON_EXE`
+  for its layout view.
