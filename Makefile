@@ -7,7 +7,7 @@ PDK_ROOT ?= /opt/pdk
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test pytest layout extracted signoff pending rails crossings plots clean
+.PHONY: sim test pytest layout extracted signoff pending rails crossings stress plots clean
 
 # whole chain, pulse bench at tt
 sim:
@@ -60,6 +60,17 @@ RUN := build/signoff/temvor/spec
 
 plots:
 	$(PYTHON) doc/plots.py $(RUN)
+
+# outside CI: peak and RMS voltages of every MOS at each corner, for the datasheet
+# Sign-off empties its run folder on every run, so each corner's table is
+# copied out before the next corner starts.
+stress: layout
+	@set -e; mkdir -p build/stress; for corner in tt slow fast; do \
+	  rm -f build/stress/$$corner.csv; \
+	  signoff sim benches/extra/extra.toml stress --corner $$corner; \
+	  cp build/signoff/extra.sim.stress/spec/stress/$$corner/stress.csv build/stress/$$corner.csv; \
+	done
+	$(PYTHON) -m measure.stress table build/stress/tt.csv build/stress/slow.csv build/stress/fast.csv --output doc/stress.rst
 
 clean:
 	rm -rf build

@@ -1,0 +1,47 @@
+* Temvor stress: device voltages from a supply ramp through the photocurrent range
+
+* netlist.spice is written by measure.stress: the corner's header, the whole
+* chain flattened with the ports of temvor on the nets below, a .save of every
+* MOS terminal net and those nets' vectors in stress_vectors
+.include netlist.spice
+
+* supply and bench references, ramped together in 10 us
+vdd     vdd 0 dc {vdd} pwl(0 0 10u {vdd})
+iibtail vdd ib_tail dc 20u pwl(0 0 10u 20u)
+iibota  vdd ib_ota  dc 5u  pwl(0 0 10u 5u)
+iibbuf  vdd ib_buf  dc 20u pwl(0 0 10u 20u)
+
+* photodiode: none through start-up, 0 to 50 uA from 40 us to 240 us, held
+* The ramp is 0.25 uA/us, so at the slowest crossover (14 kHz) the loop lags
+* it by under 3 uA.
+iph 0 in dc 0 pwl(0 0 40u 0 240u 50u 260u 50u)
+cpd in 0 0.5p
+
+* 20 ns pulses every 1 us from 41 us, each amplitude every 8 us
+ipulse1 0 in pulse(0 1u  41u 200p 200p 20n 8u)
+ipulse2 0 in pulse(0 2u  42u 200p 200p 20n 8u)
+ipulse3 0 in pulse(0 5u  43u 200p 200p 20n 8u)
+ipulse4 0 in pulse(0 10u 44u 200p 200p 20n 8u)
+ipulse5 0 in pulse(0 20u 45u 200p 200p 20n 8u)
+ipulse6 0 in pulse(0 30u 46u 200p 200p 20n 8u)
+ipulse7 0 in pulse(0 40u 47u 200p 200p 20n 8u)
+ipulse8 0 in pulse(0 50u 48u 200p 200p 20n 8u)
+
+* converter inputs
+cloadp outp 0 1p
+cloadn outn 0 1p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+
+* Gear integration, because the trapezoidal rule rings from step to step for
+* 50 ns after every pulse edge and the ringing would read as peak stress.
+option method=gear
+tran 5n 260u 0 5n
+wrdata stress.dat $stress_vectors
+.endc
+
+.end

@@ -1,0 +1,266 @@
+======================================================================
+Temvor: photodiode transimpedance front end for time-of-flight sensing
+======================================================================
+
+1 Description
+=============
+
+Temvor converts the current of a 0.5 pF photodiode into a differential voltage for a
+converter with 1 pF inputs. It gives 69 dBOhm to 75 dBOhm of transimpedance over more than
+900 MHz with 86 nA to 130 nA of input noise, from a 1.62 V to 1.98 V supply, on SKY130.
+
+The input stage is a self-biased current-reuse inverter held at its trip point by a res_high_po
+feedback resistor, so the NMOS and PMOS transconductances add for one bias current. A full-size
+replica of the input stage sets the reference level, an nfet_01v8_lvt differential pair makes the
+signal differential, and two NMOS source followers drive the converter inputs. A DC-restoration
+loop senses the outputs and sinks the average photocurrent at the input, so the outputs stay
+balanced from 0 uA to 50 uA of average photocurrent and every offset is removed below a few
+tens of kHz.
+
+.. code-block:: text
+
+                vdd                                                       vdd
+                 |                                                         |
+    in --+--[tia_core]--- tia_out --+                             +--[out_buffer]-- outp -- 1 pF
+         |     Rf                   +--[postamp]-- pa_p ----------+
+    0.5 pF  [tia_replica]--- ref ---+   lvt pair   pa_n ----------+--[out_buffer]-- outn -- 1 pF
+    + Iph    full copy, 0.5 pF                                    |        |
+         |   10 uA fixed sink                                     |        |
+         +----<---- sink ----[restore: two-stage Miller OTA]--<---+--------+
+
+A photocurrent into ``in`` pulls ``tia_out`` down, and ``outp`` then rises above ``outn``. The
+replica carries a fixed 10 uA sink, so the loop's own sink carries about 10 uA with no
+photocurrent and can also give back up to that current. The TIA core, the replica and the
+post-amplifier form the drawn cell ``core``. The restoration loop and the followers are
+schematic blocks.
+
+2 Pin description
+=================
+
+The top level ``temvor`` has the following pins. The bias currents flow from the supply into
+the pins.
+
+=========== =========== ==========================================================
+Pin         Type        Function
+=========== =========== ==========================================================
+in          input       photodiode anode, photocurrent flows into the pin
+outp, outn  output      differential output, each for a 1 pF load
+vdd         supply      1.62 V to 1.98 V
+vss         supply      ground
+ib_tail     bias input  20 uA for the post-amplifier tail
+ib_ota      bias input  5 uA for the restoration OTA and the replica's fixed sink
+ib_buf      bias input  20 uA for the two followers
+=========== =========== ==========================================================
+
+3 Operating conditions
+======================
+
+Every figure of this datasheet holds over the conditions in the next table. The three corners
+are the specification's.
+
+================ ======= ======= ======= ======= ==========================================
+Corner           Process Supply  Temp.   R and C Use
+================ ======= ======= ======= ======= ==========================================
+tt               tt      1.80 V  27 C    typical typical figures
+slow             ss      1.62 V  -20 C   high    lowest bandwidth, largest transimpedance
+fast             ff      1.98 V  85 C    low     lowest transimpedance, highest noise
+================ ======= ======= ======= ======= ==========================================
+
+The photodiode is 0.5 pF, each output carries 1 pF, and the average photocurrent lies between
+0 uA and 50 uA. Five crossings of these ranges (fast at 1.62 V, slow with low passives, fast
+with high passives, slow at 85 C and fast at -20 C with 1.98 V) were run outside sign-off, and
+every locked row holds there too.
+
+4 Electrical characteristics
+============================
+
+The next table gives each figure at the typical corner with no photocurrent, and its least and greatest value over the
+three corners and the photocurrents 0 uA and 50 uA (the offset also at 25 uA). Every figure
+is from ``signoff run signoff/temvor.toml`` as ``.ci/run`` runs it on commit RUN_COMMIT, with the
+core extracted (capacitance only) and the restoration loop and followers simulated from their
+schematics. The source column says where each figure comes from: E for the extracted core in the
+chain, M for the Verilog-A model against that chain.
+
+.. csv-table::
+   :header: "Parameter", "Conditions", "Limit", "Min", "Typ", "Max", "Unit", "Row", "Source"
+   :widths: 30, 22, 8, 7, 7, 7, 7, 12, 6
+
+   "Differential transimpedance", "1 MHz", ">= 66", 68.9, 72.3, 74.8, "dBOhm", "zt", "E"
+   "-3 dB bandwidth", "", ">= 200", 946, 1069, 1069, "MHz", "bw", "E"
+   "Peaking above the midband", "whole sweep", "<= 2", 0.07, 0.08, 0.33, "dB", "peaking", "E"
+   "Input noise current", "1 kHz to 200 MHz", "<= 200", 85.6, 96.3, 130.1, "nA rms", "noise", "E"
+   "Restoration loop phase margin", "", ">= 55", 87.4, 88.6, 89.0, "deg", "loop_pm", "E"
+   "Output offset", "after the loop", "+-15", -0.35, -0.34, -0.31, "mV", "offset", "E"
+   "Offset yield", "200 mismatch runs, slow", ">= 0.98", 1.00, "", "", "", "offset_mismatch", "E"
+   "Supply current", "idle, tt only", "<= 8", "", 5.50, "", "mA", "supply", "E"
+   "Pulse amplitude against AC", "10 uA, 20 ns, tt only", "<= 10", "", 1.34, "", "%", "function_tt", "E"
+   "Pulse train after a supply ramp", "10 uA, 20 ns", "<= 10", 0.77, 1.30, 2.54, "%", "function", "E"
+   "Start-up", "supply ramp to 15 mV", "<= 200", 0, 14.5, 28.0, "us", "startup", "E"
+   "Core shunt loop phase margin", "", ">= 45", 62.3, 70.0, 78.4, "deg", "core_pm", "E"
+   "Replica shunt loop phase margin", "", ">= 45", 65.4, 72.2, 79.8, "deg", "replica_pm", "E"
+   "Model against chain", "midband transimpedance", "<= 0.5", MODEL_MIN, MODEL_TT, MODEL_MAX, "dB", "model_zt", "M"
+
+The offset is the systematic one. Over the 200 seeded mismatch runs at slow the offset has a
+sigma of 1.73 mV and reaches 6.35 mV at most, with a separate draw for every drawn finger.
+
+The project adds the rows in the next table to the specification's.
+
+.. csv-table::
+   :header: "Parameter", "Conditions", "Limit", "Min", "Typ", "Max", "Unit", "Row", "Source"
+   :widths: 30, 22, 8, 7, 7, 7, 7, 12, 6
+
+   "Start-up with input offset", "-6 uA", "<= 200", 0, 0, 0, "us", "startup_offset", "E"
+   "Loop bench imbalance", "before any balancing", "<= 15", 0.31, 0.34, 0.35, "mV", "loop_balance", "E"
+   "Input-referred supply sensitivity", "1 kHz to 200 MHz", "<= 20", 9.7, 9.7, 38.4, "nA/mV", "ripple", "E"
+
+The supply sensitivity is missed at slow and fast after three recorded attempts. The replica's
+MIM input capacitor spreads with the process while the photodiode's 0.5 pF does not, so ``ref``
+stops following the supply gain of ``tia_out`` near 200 MHz. A supply with 5 mV of ripple then
+adds up to 190 nA of input-referred current at those corners, so the supply must be filtered to
+about 2.5 mV of ripple above 1 MHz to stay under the noise floor.
+
+5 Typical performance curves
+============================
+
+The curves are made by ``make plots`` (``doc/plots.py``) from the run folders of the sign-off run
+named in section 4.
+
+.. figure:: plots/transimpedance.png
+
+   Transimpedance against frequency at the three corners, 0 uA (extracted core).
+
+.. figure:: plots/noise.png
+
+   Input noise current density at the three corners, 0 uA (extracted core).
+
+.. figure:: plots/pulse.png
+
+   Response to two 10 uA photocurrent pulses of 20 ns at tt (extracted core).
+
+.. figure:: plots/loop.png
+
+   Gain and phase of the restoration loop at tt, 0 uA and 50 uA (extracted core).
+
+6 Behavioural model
+===================
+
+``model/temvor.va`` is a Verilog-A model of the whole chain for long pulse trains and
+photocurrent sweeps. It is compiled with OpenVAF and loaded into ngspice with ``pre_osdi``, and
+has the pins of ``temvor`` in the same order, so it replaces the transistor chain in a deck.
+
+The model holds the following parts:
+
+- the shunt-feedback inverter as an amplifier of gain ``a0`` with one pole ``fa``, the feedback
+  resistance ``rf`` with ``cf`` across it and the input capacitance ``cin`` that the photodiode
+  sees, so the pole pair of the input stage moves with the photodiode's capacitance as the
+  transistors' does
+- the post-amplifier as a signed gain ``gpa`` with a pole pair (``fpa``, ``qpa``), and the
+  followers as a gain ``gf`` behind ``rout`` with their own ``cout``, centred on ``vcm``
+- the restoration loop as the OTA's gain ``a_ota`` with two poles and the sink's law
+  ``sink_is * ln(1 + exp((vg - sink_vt) / sink_vs))^sink_p``, so its high-pass corner follows
+  the average photocurrent as the loop's does
+- noise sources for the input current (white and flicker), the inverter's input voltage (which
+  gives the rising part through the input capacitance), the sink (growing with its current) and
+  the OTA's input
+- the output offset ``offset`` and its mismatch ``offset_sigma`` times a draw ``offset_draw``,
+  all zero by default.
+
+The bias pins are loaded by resistors that give the chain's pin voltages at the nominal bias
+currents, and the supply pin draws the chain's idle current. The model holds no limits of the
+supply, output swing or pair, so pulses must stay in the chain's linear range.
+
+Its parameters are fitted at each corner by the sign-off bench ``model``
+(``measure/model_bench.py``) from three block simulations of the signed-off cells. The core
+block is the extracted core with the followers and the OTA's inputs as loads and a DC-only sink
+that balances its outputs. The follower block drives the followers at the core's output level,
+and the restore block sweeps the sink's current against its gate through a DC-only servo. The
+fitted card is written to the run folder as ``model.spice``. The next table compares the model
+with the whole chain in the same ac deck, from the same run.
+
+MODEL_TABLE
+
+The high-pass corner and the bandwidth follow the chain within a few percent. The model's
+peaking at slow and 0 uA stays at 0.08 dB where the chain reads 0.33 dB, because the OTA's
+right-half-plane zero near 2.6 MHz is not modelled. The planted fault of the model bench (the
+second follower biased from ``ib_tail``) moves the chain's midband transimpedance away from the
+blocks' by more than 1 dB, and ``model_zt`` then fails.
+
+LONG_RUNS
+
+7 Device stress
+===============
+
+The references rank aging stress by the RMS of the total drain-source and gate-source voltages,
+and find that the NMOS of a current-reuse stage degrades most (section 3 of both aging studies
+cited in section 9). The next table comes from ``make stress``, which takes every device of the
+chain through a supply ramp, the photocurrent range and a pulse train at each corner.
+
+.. include:: stress.rst
+
+8 Layout and area
+=================
+
+The drawn core is 50.2 um by 52.74 um, 2647.5 um2, with zero DRC errors in Magic and KLayout and
+an LVS match (``signoff run signoff/core.toml``, SIGNOFF PASS). It holds one row of eight
+inverter fingers in the order dummy, C R R C R C C R, dummy (C the core, R the replica, on one
+centroid), eight interleaved Rf units of the core and the replica, the replica's 0.5 pF MIM and
+fixed sink, and the post-amplifier pair as a cross-coupled quad with interleaved loads.
+
+.. figure:: plots/layout.png
+
+   The drawn core (``layout/core.tcl``).
+
+The restoration loop and the followers are not drawn yet. The whole IP is estimated at about
+11,200 um2 in the next table. The estimate scales each undrawn block's device footprint,
+W (L + 1 um) summed over its devices, by 2.07, the ratio of the drawn core's area to its own
+footprint, and adds the Miller capacitors' 5000 um2 of MIM with a fifth more for spacing.
+
+=================== ================= ============
+Block               Basis             Area (um2)
+=================== ================= ============
+core                drawn             2,650
+restore, devices    528 um2 x 2.07    1,090
+restore, MIM        5,000 um2 x 1.2   6,000
+followers           716 um2 x 2.07    1,480
+whole IP            estimate          11,200
+=================== ================= ============
+
+The MIM sits between metal 3 and metal 4 and can be placed over the OTA's devices, which would
+bring the whole IP to about 8,100 um2.
+
+9 Changes from the RF original
+==============================
+
+Temvor takes its input stage from a self-biased complementary current-reuse power amplifier in
+65 nm CMOS that was built to study aging under DC and RF stress ("An experimental study of aging
+under DC and RF stress on a self-biased complementary current-reuse power amplifier", untitled in
+its copy, section 2). That amplifier is an NMOS/PMOS inverter of 180 um / 60 nm devices held at
+its trip point by an external resistor, with an RC network for 50 Ohm matching from 300 MHz to
+8 GHz. The changes are listed below with their reasons.
+
+- A capacitive photodiode source replaces the matched RF input. The photodiode gives a current
+  into 0.5 pF, so the stage is a transimpedance amplifier and the RC matching network is gone.
+  Bandwidth is set by the shunt-feedback loop around the photodiode's capacitance, and noise by
+  the two transconductances that the current-reuse inverter adds.
+- The feedback resistor is on chip, a res_high_po array of one unit size. It sets both the trip
+  point and the transimpedance, and res_high_po keeps its temperature coefficient and noise in
+  the kit's models where res_xhigh_po does not.
+- A full-size replica of the input stage gives the reference level. The inverter's trip point
+  moves with process, supply and temperature, and the replica follows it so the post-amplifier
+  sees only the signal.
+- A DC-restoration loop sinks the average photocurrent at the input. Ambient light gives up to
+  50 uA of average current, which would move a DC-coupled stage off its trip point.
+- The post-amplifier and the input stage use lvt devices, because a 1.62 V supply leaves little
+  headroom for two stacked devices at their trip point.
+- The supply is 1.62 V to 1.98 V, the range of the kit's 1.8 V devices, where the original ran at
+  1.2 V in its own 65 nm process.
+
+The aging studies stressed the original at 2.8 V supply and up to 10 dBm of input for 30 minutes.
+They found the NMOS's threshold voltage and mobility degrading more than the PMOS's ("Aging in
+CMOS RF Linear Power Amplifiers: An Experimental Study", section III.A, and the untitled study,
+section 3), and proposed the RMS of the total Vgs and Vds as the measure of combined DC and RF
+stress (same paper, section III.C). They also found the current-reuse stage more robust than a
+common-source one, because each device sees a lower Vds and the gain comes from both
+transconductances (same paper, section V.A). In Temvor the signal is a few hundred millivolts at
+most and the devices sit near half the supply, so the RMS voltages of section 7 lie close to
+their DC values. STRESS_SUMMARY

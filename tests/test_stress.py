@@ -1,0 +1,176 @@
+# ----------------------------------------------------------------------------
+# test_stress.py    device voltage stress and its datasheet table
+# ----------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from measure import MeasureError
+from measure.stress import (Device, chain_cells, device_stress, flat_chain, main, mos_devices, read_corner,
+                            stress_document, top_instances, write_table)
+
+NFET = "sky130_fd_pr__nfet_01v8_lvt"
+PFET = "sky130_fd_pr__pfet_01v8"
+
+TIME   = np.array([0, 0.5, 1, 2, 3]) * 1e-6
+WINDOW = (1e-6, 3e-6)
+
+CELLS = """\
+.subckt amp in out vdd vss
+xn out in vss vss sky130_fd_pr__nfet_01v8_lvt w=3.6 l=0.15
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=14.4
++ l=0.35
+xr in out vss sky130_fd_pr__res_high_po_1p41 l=5.74
+c_wire out vss 10f
+.ends amp
+"""
+
+DESIGN = """\
+.include amp.spice
+.subckt temvor in out vdd vss
+xa in mid vdd vss amp
+xb mid out vdd vss amp
+.ends temvor
+"""
+
+
+def chain(cells=CELLS, design=DESIGN):
+    found, _ = chain_cells(cells, design)
+    return mos_devices(flat_chain(found), top_instances(found))
+
+
+# ----------------------------------------------------------------------------
+# Waveforms
+# ----------------------------------------------------------------------------
+
+def test_known_peak_and_rms():
+    voltages = {"d": np.array([0, 2.5, 1.5, 0, 1.5]), "g": np.full(5, 0.9)}
+    stress = device_stress(TIME, voltages, Device("x1", NFET, "d", "g", "0"), WINDOW)
+
+    # the 2.5 V spike lies before the window, and each linear piece from 1.5 V
+    # to 0 has an RMS of 1.5 / sqrt(3)
+    assert stress["peak_vds_v"] == pytest.approx(2.5)
+    assert stress["rms_vds_v"] == pytest.approx(1.5 / np.sqrt(3))
+    assert stress["peak_vgs_v"] == pytest.approx(0.9)
+    assert stress["rms_vgs_v"] == pytest.approx(0.9)
+
+
+@pytest.mark.parametrize("model, gate", [(NFET, 1.2), (PFET, 0.1)])
+def test_swapped_drain_and_source_read_the_same(model, gate):
+    voltages = {"a": np.array([0.2, 0.9, 0.6, 0.3, 0.8]), "b": np.full(5, 0.5), "g": np.full(5, gate)}
+    drawn = device_stress(TIME, voltages, Device("x1", model, "a", "g", "b"), WINDOW)
+    swapped = device_stress(TIME, voltages, Device("x1", model, "b", "g", "a"), WINDOW)
+    assert swapped == pytest.approx(drawn)
+
+    # the source is the lower end of an NMOS and the higher end of a PMOS
+    source = np.minimum if model == NFET else np.maximum
+    assert drawn["peak_vgs_v"] == pytest.approx(np.max(np.abs(gate - source(voltages["a"], voltages["b"]))))
+
+
+def test_missing_net_fails():
+    with pytest.raises(MeasureError):
+        device_stress(TIME, {"d": np.ones(5)}, Device("x1", NFET, "d", "g", "0"), WINDOW)
+
+
+def test_window_outside_the_run_fails():
+    voltages = {"d": np.ones(5), "g": np.ones(5)}
+    with pytest.raises(MeasureError):
+        device_stress(TIME, voltages, Device("x1", NFET, "d", "g", "0"), (1e-6, 4e-6))
+
+
+# ----------------------------------------------------------------------------
+# Netlist
+# ----------------------------------------------------------------------------
+
+def test_every_mos_listed_with_its_path():
+    devices = chain()
+    assert devices == [
+        Device("xa.xn", NFET, "mid", "in", "0"),
+        Device("xa.xp", PFET, "mid", "in", "vdd"),
+        Device("xb.xn", NFET, "out", "mid", "0"),
+        Device("xb.xp", PFET, "out", "mid", "vdd"),
+    ]
+
+
+def test_top_level_in_the_netlist_is_taken():
+    _, origin = chain_cells(CELLS + DESIGN.replace(".include amp.spice\n", ""), "")
+    assert origin == "the netlist"
+
+
+@pytest.mark.parametrize("cells", [
+    CELLS + "vstray a 0 1\n",
+    CELLS.replace("c_wire", "l_wire"),
+    CELLS.replace("sky130_fd_pr__res_high_po_1p41", "sky130_fd_pr__diode_pw2nd_05v5"),
+    CELLS.replace("c_wire out vss 10f", ".include extra.spice"),
+    CELLS.replace(".ends amp\n", ""),
+])
+def test_unparsed_netlist_line_fails(cells):
+    with pytest.raises(MeasureError):
+        chain(cells)
+
+
+def test_missing_top_level_fails():
+    with pytest.raises(MeasureError):
+        chain(design=DESIGN.replace("temvor", "other"))
+
+
+# ----------------------------------------------------------------------------
+# Datasheet table
+# ----------------------------------------------------------------------------
+
+def corner_table(tmp_path, corner, vdd, peak):
+    run = {"corner": corner, "process": "tt", "vdd_v": vdd, "temp_c": 27.0, "rms_from_us": 40.0, "rms_to_us": 260.0}
+    rows = [Device("xa.xn", NFET, "mid", "in", "0")._asdict()
+            | {"peak_vds_v": peak, "rms_vds_v": 1.2, "peak_vgs_v": 0.9, "rms_vgs_v": 0.8}]
+    path = tmp_path / f"{corner}.csv"
+    write_table(path, run, rows)
+    return read_corner(path)
+
+
+def test_document_lists_devices_above_rating(tmp_path):
+    text, figures = stress_document([corner_table(tmp_path, "tt", 1.8, 1.8001), corner_table(tmp_path, "fast", 1.98, 1.85)])
+    assert text.startswith(".. Generated by make stress")
+    assert "- xa.xn (sky130_fd_pr__nfet_01v8_lvt) at fast, peak \\|Vds\\| 1.850 V" in text
+    assert "(sky130_fd_pr__nfet_01v8_lvt) at tt" not in text
+    assert figures["over_rating"] == 1
+
+
+def test_document_says_when_none_is_above_rating(tmp_path):
+    text, figures = stress_document([corner_table(tmp_path, "tt", 1.8, 1.5)])
+    assert "No device exceeds the rating of 1.8 V" in text
+    assert figures["over_rating"] == 0
+
+
+def test_document_with_other_devices_fails(tmp_path):
+    tt = corner_table(tmp_path, "tt", 1.8, 1.5)
+    run, rows = corner_table(tmp_path, "fast", 1.98, 1.5)
+    rows[0]["device"] = "xa.xp"
+    with pytest.raises(MeasureError):
+        stress_document([tt, (run, rows)])
+
+
+def test_garbled_table_fails(tmp_path):
+    path = tmp_path / "tt.csv"
+    path.write_text("corner,device\ntt,xa.xn\n")
+    with pytest.raises(MeasureError):
+        read_corner(path)
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+def test_bench_without_environment_fails(monkeypatch, capsys):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_NETLIST", "SIGNOFF_HEADER"):
+        monkeypatch.delenv(name, raising=False)
+    code = main(["bench", "deck.sp", "--top", "design/temvor.spice", "--window", "40u,260u",
+                 "--data", "stress.dat", "--table", "stress.csv"])
+    assert code == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_table_of_absent_file_fails(tmp_path, capsys):
+    code = main(["table", str(tmp_path / "absent.csv"), "--output", str(tmp_path / "stress.rst")])
+    assert code == 1
+    assert capsys.readouterr().out == ""
+    assert not (tmp_path / "stress.rst").exists()
