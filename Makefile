@@ -7,7 +7,7 @@ PDK_ROOT ?= /opt/pdk
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test pytest layout extracted signoff pending rails crossings stress plots clean
+.PHONY: sim test pytest layout extracted signoff pending rails crossings stress plots long clean
 
 # whole chain, pulse bench at tt
 sim:
@@ -71,6 +71,12 @@ stress: layout
 	  cp build/signoff/extra.sim.stress/spec/stress/$$corner/stress.csv build/stress/$$corner.csv; \
 	done
 	$(PYTHON) -m measure.stress table build/stress/tt.csv build/stress/slow.csv build/stress/fast.csv --output doc/stress.rst
+
+# outside CI: the model on a seeded 10,000-pulse train, and its speed against the chain
+long: layout
+	signoff sim signoff/temvor.toml model --corner tt
+	$(PYTHON) -m measure.long_run --bench build/signoff/temvor.sim.model/spec/model/tt \
+	  --deck benches/extra/long.sp --folder build/long
 
 clean:
 	rm -rf build

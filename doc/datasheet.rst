@@ -154,8 +154,9 @@ The model holds the following parts:
   resistance ``rf`` with ``cf`` across it and the input capacitance ``cin`` that the photodiode
   sees, so the pole pair of the input stage moves with the photodiode's capacitance as the
   transistors' does
-- the post-amplifier as a signed gain ``gpa`` with a pole pair (``fpa``, ``qpa``), and the
-  followers as a gain ``gf`` behind ``rout`` with their own ``cout``, centred on ``vcm``
+- the post-amplifier as a signed gain ``gpa`` with a pole pair (``fpa``, ``qpa``) and the
+  pair's compression as a tanh limit ``vmax_pa``, and the followers as a gain ``gf`` behind
+  ``rout`` with their own ``cout``, centred on ``vcm``
 - the restoration loop as the OTA's gain ``a_ota`` with two poles and the sink's law
   ``sink_is * ln(1 + exp((vg - sink_vt) / sink_vs))^sink_p``, so its high-pass corner follows
   the average photocurrent as the loop's does
@@ -166,14 +167,16 @@ The model holds the following parts:
   all zero by default.
 
 The bias pins are loaded by resistors that give the chain's pin voltages at the nominal bias
-currents, and the supply pin draws the chain's idle current. The model holds no limits of the
-supply, output swing or pair, so pulses must stay in the chain's linear range.
+currents, and the supply pin draws the chain's idle current. Apart from the pair's compression
+and the sink's law the model is linear, and it does not model the supply, start-up from a supply
+ramp or the OTA's output rails.
 
 Its parameters are fitted at each corner by the sign-off bench ``model``
 (``measure/model_bench.py``) from three block simulations of the signed-off cells. The core
 block is the extracted core with the followers and the OTA's inputs as loads and a DC-only sink
 that balances its outputs. The follower block drives the followers at the core's output level,
-and the restore block sweeps the sink's current against its gate through a DC-only servo. The
+and the restore block sweeps the sink's current against its gate through a DC-only servo. A
+slow photocurrent ramp on the core block gives the pair's compression. The
 fitted card is written to the run folder as ``model.spice``. The next table compares the model
 with the whole chain in the same ac deck, from the same run.
 

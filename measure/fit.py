@@ -131,6 +131,30 @@ def fit_stage(freq, ratio, midband, high):
     return {"gpa": gain, "fpa": natural * 1e9, "qpa": quality}, rms
 
 
+def fit_limit(drive, output):
+    """Output limit of a stage, as output = limit * tanh(drive / limit).
+
+    drive is the stage's linear output (its midband gain times its input),
+    output what the stage gave, both in volts and of one sign.
+    """
+    drive = np.asarray(drive, dtype=float)
+    output = np.asarray(output, dtype=float)
+    if drive.shape != output.shape or drive.size < 4:
+        raise MeasureError("the stage's limit needs at least four points")
+    if not (np.all(np.isfinite(drive)) and np.all(np.isfinite(output))):
+        raise MeasureError("the stage's transfer holds a non-finite value")
+    if np.any(drive * output <= 0):
+        raise MeasureError("the stage's output does not follow its drive in sign")
+
+    scale = float(np.max(np.abs(drive)))
+
+    def residual(p):
+        return (p[0] * np.tanh(drive / p[0]) - output) / scale
+
+    (limit,), rms = solve(residual, [scale], [0.05 * scale], [100 * scale], "stage limit")
+    return limit, rms
+
+
 def fit_follower(freq, gain, zout, cload, midband, high):
     """Gain, output resistance and own output capacitance of a follower.
 

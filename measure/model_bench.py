@@ -20,7 +20,7 @@ from pathlib import Path
 import numpy as np
 
 from . import MeasureError, check_finite, print_figures
-from .fit import (amplifier_noise, at_frequency, fit_follower, fit_input_noise, fit_integrator, fit_stage,
+from .fit import (amplifier_noise, at_frequency, fit_follower, fit_input_noise, fit_integrator, fit_limit, fit_stage,
                   fit_sink, fit_tia, sink_noise, worst, zt_error_db)
 from .frequency import ac_figures, lower_corner
 from .spice import environment, run_deck, top_level
@@ -37,6 +37,7 @@ CORE_FIT_HIGH         = 1.5e9     # Hz, about 1.5 times the chain's bandwidth
 INTEGRATOR_FIT_HIGH   = 1e6       # Hz
 INTEGRATOR_NOISE_HIGH = 100e3     # Hz, the loop's own band; its second stage rises above
 LOAD_FREQUENCY        = 10e6      # Hz, where port capacitances are read
+STEP_FLOOR            = 5e-3      # V, the ramp's points below it are left out
 BIAS_TAIL             = 20e-6     # A, bench references
 BIAS_OTA              = 5e-6
 BIAS_BUF              = 20e-6
@@ -78,7 +79,8 @@ def read_op(folder, name, columns):
 # ----------------------------------------------------------------------------
 
 def simulate_blocks(folder, decks):
-    run_deck(decks / "core_block.sp", folder, ["core_op.dat", "core_ac.dat", "core_noise.dat"], "core_block.log")
+    run_deck(decks / "core_block.sp", folder, ["core_op.dat", "core_ac.dat", "core_noise.dat", "core_step.dat"],
+             "core_block.log")
     core = read_op(folder, "core_op.dat", CORE_OP)
     write_levels(folder, {name: core[name] for name in ("vin0", "vcm_pa", "vcm_out", "i_balance")})
 
@@ -99,6 +101,9 @@ def fit_model(folder, core):
     freq, core_ac = read_wrdata(folder / "core_ac.dat", "frequency", ["vin", "tia", "post"], True)
     tia, tia_rms = fit_tia(freq, core_ac["vin"], core_ac["tia"], PHOTODIODE, MIDBAND, CORE_FIT_HIGH)
     post, post_rms = fit_stage(freq, core_ac["post"] / core_ac["tia"], MIDBAND, CORE_FIT_HIGH)
+    time, step = read_wrdata(folder / "core_step.dat", "time", ["tia", "post"], False)
+    ramp = np.abs(step["post"]) > STEP_FLOOR
+    post["vmax_pa"], limit_rms = fit_limit(post["gpa"] * step["tia"][ramp], step["post"][ramp])
 
     freq, gain = read_wrdata(folder / "follower_gain.dat", "frequency", ["gain"], True)
     zout_freq, zout = read_wrdata(folder / "follower_zout.dat", "frequency", ["zout"], True)
@@ -156,7 +161,7 @@ def fit_model(folder, core):
         "noise_ota":         integrator_parts["white"],
         "noise_ota_flicker": integrator_parts["flicker"],
     }
-    rms = {"tia": tia_rms, "post": post_rms, "follower": follower_rms, "integrator": integrator_rms,
+    rms = {"tia": tia_rms, "post": post_rms, "post limit": limit_rms, "follower": follower_rms, "integrator": integrator_rms,
            "sink": sink_rms, "noise": noise_rms,
            "integrator noise": integrator_noise_rms}
     return card, rms
@@ -246,7 +251,7 @@ def main(argv=None):
         print(f"model_bench: {error}", file=sys.stderr)
         return 1
 
-    notes = [f"fit of the {name}: rms log error {value:.3g}" for name, value in rms.items()] + compare_notes
+    notes = [f"fit of the {name}: rms relative error {value:.3g}" for name, value in rms.items()] + compare_notes
     print_figures("model_bench", figures, notes)
     return 0
 

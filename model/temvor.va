@@ -16,56 +16,59 @@ electrical amp, tia, post, post_rate, ota, gate, enoise, ota_noise;
 // ----------------------------------------------------------------------------
 
 // shunt-feedback inverter
-parameter real vin0     = 0.9     from (0:inf);   // trip point, the input's DC level
-parameter real rf       = 5k      from (0:inf);   // feedback resistance
-parameter real a0       = 10      from (0:inf);   // inverter gain, inverting
-parameter real fa       = 1G      from (0:inf);   // inverter pole
-parameter real cin      = 100f    from [0:inf);   // input capacitance
-parameter real cf       = 0       from [0:inf);   // feedback capacitance
+parameter real vin0              = 0.9    from (0:inf); // trip point, the input's DC level
+parameter real rf                = 5k     from (0:inf); // feedback resistance
+parameter real a0                = 10     from (0:inf); // inverter gain, inverting
+parameter real fa                = 1G     from (0:inf); // inverter pole
+parameter real cin               = 100f   from [0:inf); // input capacitance
+parameter real cf                = 0      from [0:inf); // feedback capacitance
 
 // post-amplifier, differential, second order
-parameter real gpa      = 1;                      // gain, signed
-parameter real fpa      = 3G      from (0:inf);   // natural frequency
-parameter real qpa      = 0.5     from (0:inf);
+parameter real gpa               = 1                  ; // gain, signed
+parameter real fpa               = 3G     from (0:inf); // natural frequency
+parameter real qpa               = 0.5    from (0:inf);
+parameter real vmax_pa           = 1      from (0:inf); // output limit, tanh
 
 // followers
-parameter real gf       = 0.8     from (0:inf);
-parameter real rout     = 100     from (0:inf);
-parameter real cout     = 0       from [0:inf);
-parameter real vcm      = 0.7;                    // output common mode
+parameter real gf                = 0.8    from (0:inf);
+parameter real rout              = 100    from (0:inf);
+parameter real cout              = 0      from [0:inf);
+parameter real vcm               = 0.7                ; // output common mode
 
 // restoration integrator
-parameter real a_ota    = 1e4     from (0:inf);
-parameter real f_ota1   = 1       from (0:inf);
-parameter real f_ota2   = 1M      from (0:inf);
-parameter real vg_ref   = 0.5;                    // gate voltage at balance
+parameter real a_ota             = 1e4    from (0:inf);
+parameter real f_ota1            = 1      from (0:inf);
+parameter real f_ota2            = 1M     from (0:inf);
+parameter real vg_ref            = 0.5                ; // gate voltage at balance
 
 // sink law, a power of the softplus of the gate voltage
-parameter real sink_is  = 10u     from (0:inf);
-parameter real sink_vt  = 0.5;
-parameter real sink_vs  = 0.05    from (0:inf);
-parameter real sink_p   = 1       from (0:inf);
-parameter real i_balance = 10u    from [0:inf);   // sink current with no photocurrent
+parameter real sink_is           = 10u    from (0:inf);
+parameter real sink_vt           = 0.5                ;
+parameter real sink_vs           = 0.05   from (0:inf);
+parameter real sink_p            = 1      from (0:inf);
+parameter real i_balance         = 10u    from [0:inf); // sink current with no photocurrent
 
 // noise densities
-parameter real noise_in  = 0      from [0:inf);   // input current, A^2/Hz
-parameter real noise_flicker = 0  from [0:inf);   // input current, A^2 at 1 Hz
-parameter real noise_amp = 0      from [0:inf);   // inverter input voltage, V^2/Hz
-parameter real noise_sink0 = 0    from [0:inf);   // sink current, A^2/Hz
-parameter real noise_sink1 = 0    from [0:inf);   // its rise, A^2/Hz per A of sink current
-parameter real noise_ota   = 0    from [0:inf);   // integrator input voltage, V^2/Hz
-parameter real noise_ota_flicker = 0 from [0:inf); // the same, V^2 at 1 Hz
+parameter real noise_in          = 0      from [0:inf); // input current, A^2/Hz
+parameter real noise_flicker     = 0      from [0:inf); // input current, A^2 at 1 Hz
+parameter real noise_amp         = 0      from [0:inf); // inverter input voltage, V^2/Hz
+parameter real noise_sink0       = 0      from [0:inf); // sink current, A^2/Hz
+parameter real noise_sink1       = 0      from [0:inf); // its rise, A^2/Hz per A of sink current
+parameter real noise_ota         = 0      from [0:inf); // integrator input voltage, V^2/Hz
+parameter real noise_ota_flicker = 0      from [0:inf); // the same, V^2 at 1 Hz
 
 // output offset
-parameter real offset       = 0;                  // differential, V
-parameter real offset_sigma = 0   from [0:inf);   // mismatch sigma, V
-parameter real offset_draw  = 0;                  // draw, in sigmas
+parameter real offset            = 0                  ; // differential, V
+parameter real offset_sigma      = 0      from [0:inf); // mismatch sigma, V
+parameter real offset_draw       = 0                  ; // draw, in sigmas
 
 // pins
-parameter real r_ib_tail = 30k    from (0:inf);
-parameter real r_ib_ota  = 120k   from (0:inf);
-parameter real r_ib_buf  = 30k    from (0:inf);
-parameter real idd       = 0      from [0:inf);
+// Each bias pin is a resistor to vss that gives the chain's pin voltage at the
+// bench's bias current. The supply pin draws the chain's idle current.
+parameter real r_ib_tail         = 30k    from (0:inf);
+parameter real r_ib_ota          = 120k   from (0:inf);
+parameter real r_ib_buf          = 30k    from (0:inf);
+parameter real idd               = 0      from [0:inf);
 
 real vdiff, vg, x, sink_total;
 
@@ -82,7 +85,8 @@ analog begin
   // post-amplifier
   I(post, vss)      <+ ddt(V(post, vss)) / (`M_TWO_PI * fpa) - V(post_rate, vss);
   I(post_rate, vss) <+ ddt(V(post_rate, vss)) / (`M_TWO_PI * fpa)
-                       - gpa * (V(tia, vss) - vin0) + V(post, vss) + V(post_rate, vss) / qpa;
+                       - vmax_pa * tanh(gpa * (V(tia, vss) - vin0) / vmax_pa)
+                       + V(post, vss) + V(post_rate, vss) / qpa;
 
   // followers
   I(outp, vss) <+ (V(outp, vss) - vcm - gf * V(post, vss) / 2) / rout + cout * ddt(V(outp, vss));

@@ -6,9 +6,9 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.fit import (amplifier_noise, at_frequency, fit_follower, fit_input_noise, fit_integrator, fit_sink,
-                         fit_stage, fit_tia, sink_law, sink_noise, stage_response, tia_response, worst,
-                         zt_error_db)
+from measure.fit import (amplifier_noise, at_frequency, fit_follower, fit_input_noise, fit_integrator, fit_limit,
+                         fit_sink, fit_stage, fit_tia, sink_law, sink_noise, stage_response, tia_response,
+                         worst, zt_error_db)
 from measure.frequency import lower_corner
 from measure.model_bench import main as model_bench_main
 from measure.model_bench import read_op
@@ -60,6 +60,25 @@ def test_stage_reads_back_gain_and_pole_pair():
 def test_stage_keeps_its_sign():
     fitted, _ = fit_stage(FREQ, stage_response(FREQ, 3.4, 3.4e9, 0.55), 1e6, 3e9)
     assert fitted["gpa"] > 0
+
+
+def test_stage_limit_reads_back():
+    drive = np.linspace(0.01, 0.4, 40)
+    limit, rms = fit_limit(drive, 0.44 * np.tanh(drive / 0.44))
+    assert rms < 1e-6
+    assert close(limit, 0.44)
+
+
+def test_stage_limit_of_the_other_sign():
+    drive = -np.linspace(0.01, 0.4, 40)
+    limit, _ = fit_limit(drive, 0.44 * np.tanh(drive / 0.44))
+    assert close(limit, 0.44)
+
+
+def test_stage_limit_with_output_of_the_wrong_sign_fails():
+    drive = np.linspace(0.01, 0.4, 40)
+    with pytest.raises(MeasureError, match="sign"):
+        fit_limit(drive, -0.44 * np.tanh(drive / 0.44))
 
 
 def test_follower_reads_back():

@@ -34,6 +34,9 @@ cservo   servo 0 1e6
 gservo   in 0 servo 0 1
 isink    in 0 dc {iavg}
 
+* photocurrent ramp for the pair's compression, idle until the transient
+istep    0 in dc 0 pwl(0 0 0.5u 0 2.5u 80u)
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -63,6 +66,13 @@ wrdata core_ac.dat vin tia post
 noise v(pa_p,pa_n) iph dec 20 1k 200meg
 setplot previous
 wrdata core_noise.dat inoise_spectrum
+
+* The ramp is slow against the chain's bandwidth, so the pair's output follows
+* its static transfer.
+tran 2n 2.5u
+let tia  = v(xcore.tia_out) - v(xcore.ref)
+let post = v(pa_p) - v(pa_n)
+wrdata core_step.dat tia post
 .endc
 
 .end
