@@ -188,15 +188,21 @@ right-half-plane zero near 2.6 MHz is not modelled. The planted fault of the mod
 second follower biased from ``ib_tail``) moves the chain's midband transimpedance away from the
 blocks' by more than 1 dB, and ``model_zt`` then fails.
 
-LONG_RUNS
+On a seeded train of 10,000 pulses of 1 uA to 50 uA on an average photocurrent swept from 0 uA
+to 50 uA (``make long``, tt, commit 1f9856e), the model reads pulses below 10 uA within 2.1 % of
+its midband transimpedance and compresses 40 uA to 50 uA pulses by 5.6 % to 8.6 %, as the
+transistors' pair does. On the first 20 us of that train it reads every pulse within 0.41 % of the
+transistor chain and runs 40 times faster (one run each). ``doc/notes/model-long-runs.md`` gives
+the figures.
 
 7 Device stress
 ===============
 
-The references rank aging stress by the RMS of the total drain-source and gate-source voltages,
-and find that the NMOS of a current-reuse stage degrades most (section 3 of both aging studies
-cited in section 9). The next table comes from ``make stress``, which takes every device of the
-chain through a supply ramp, the photocurrent range and a pulse train at each corner.
+The aging studies cited in section 9 rank stress by the RMS of the total drain-source and
+gate-source voltages, and find that the NMOS of a current-reuse stage degrades most. The table
+below comes from ``make stress`` on commit 64c5d7d, which takes every device of the chain through
+a supply ramp, the photocurrent range and a pulse train at each corner. Junctions are not in the
+table. They see up to the supply itself, as the followers' drains do over their bodies at vss.
 
 .. include:: stress.rst
 
@@ -266,4 +272,11 @@ stress (same paper, section III.C). They also found the current-reuse stage more
 common-source one, because each device sees a lower Vds and the gain comes from both
 transconductances (same paper, section V.A). In Temvor the signal is a few hundred millivolts at
 most and the devices sit near half the supply, so the RMS voltages of section 7 lie close to
-their DC values. STRESS_SUMMARY
+their DC values. The inverter's NMOS fingers carry 0.94 V of RMS Vds and 0.93 V of RMS Vgs at
+tt (1.03 V and 1.02 V at fast), more than the PMOS fingers' 0.86 V and 0.87 V, because the trip
+point lies above half the supply. So here too the NMOS of the current-reuse stage takes the
+larger stress. The replica's fingers carry the same voltages within 2 mV, so an aging shift of
+the trip point appears in both, and the restoration loop removes what is left. The highest
+stress of the chain is on the post-amplifier pair, 1.35 V of RMS Vds at fast, and no device sees
+more than 1.46 V of |Vds| or 1.28 V of |Vgs| at any corner, against the kit's 1.8 V and the
+references' 2.8 V of stress supply.

@@ -58,3 +58,21 @@ def print_figures(program, figures, notes):
         print(f"{program}: {note}", file=sys.stderr)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+
+
+def run_command(program, build_parser, argv):
+    """Parse, run and print, where a failure must leave no figure behind."""
+    try:
+        args = build_parser().parse_args(argv)
+        with np.errstate(divide="raise", invalid="raise", over="raise"):
+            figures, notes = args.run(args)
+        check_finite(figures)
+    except MeasureError as error:
+        print(f"{program}: {error}", file=sys.stderr)
+        return 1
+    except Exception as error:
+        print(f"{program}: {type(error).__name__}: {error}".replace("\n", " "), file=sys.stderr)
+        return 1
+
+    print_figures(program, figures, notes)
+    return 0

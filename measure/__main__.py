@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from . import MeasureError, check_finite, parse_value, print_figures
+from . import MeasureError, parse_value, run_command
 from .frequency import ac_figures, loop_figures, midband_magnitude, return_ratio, ripple_figures
 from .waveform import pulse_figures, settle_time
 from .netlist import resistor_multipliers
@@ -191,21 +191,7 @@ def build_parser():
 
 
 def main(argv=None):
-    # Print nothing until every figure is known, because a failure must leave no figure behind
-    try:
-        args = build_parser().parse_args(argv)
-        with np.errstate(divide="raise", invalid="raise", over="raise"):
-            figures, notes = args.run(args)
-        check_finite(figures)
-    except MeasureError as error:
-        print(f"measure: {error}", file=sys.stderr)
-        return 1
-    except Exception as error:
-        print(f"measure: {type(error).__name__}: {error}".replace("\n", " "), file=sys.stderr)
-        return 1
-
-    print_figures("measure", figures, notes)
-    return 0
+    return run_command("measure", build_parser, argv)
 
 
 if __name__ == "__main__":

@@ -68,24 +68,29 @@ def midband_magnitude(freq, response, midband):
     return log_interpolate(freq, np.abs(response), midband)
 
 
-def ac_figures(freq, zdiff, midband):
-    magnitude = np.abs(zdiff)
+def three_db_point(freq, magnitude, midband, upwards):
+    """The -3 dB point, searched from the midband up or down the sweep."""
     zmid = log_interpolate(freq, magnitude, midband)
     target = zmid / np.sqrt(2)
 
-    # Upper -3 dB point, searched from the midband upwards
-    above = freq > midband
-    sweep = np.concatenate(([midband], freq[above]))
-    level = np.concatenate(([zmid], magnitude[above]))
-    below = np.nonzero(level <= target)[0]
-    if below.size == 0:
-        raise MeasureError(f"response stays above -3 dB up to {freq[-1]:g} Hz")
+    side = freq > midband if upwards else freq < midband
+    sweep = np.concatenate(([midband], freq[side][:: 1 if upwards else -1]))
+    level = np.concatenate(([zmid], magnitude[side][:: 1 if upwards else -1]))
+    crossed = np.nonzero(level <= target)[0]
+    if crossed.size == 0:
+        end = freq[-1] if upwards else freq[0]
+        raise MeasureError(f"response stays above -3 dB {'up' if upwards else 'down'} to {end:g} Hz")
 
-    k = below[0]
+    k = crossed[0]
     x = np.log10(sweep[k - 1 : k + 1])
     y = np.log10(level[k - 1 : k + 1])
-    bandwidth = 10 ** (x[0] + (np.log10(target) - y[0]) * (x[1] - x[0]) / (y[1] - y[0]))
+    return 10 ** (x[0] + (np.log10(target) - y[0]) * (x[1] - x[0]) / (y[1] - y[0]))
 
+
+def ac_figures(freq, zdiff, midband):
+    magnitude = np.abs(zdiff)
+    zmid = log_interpolate(freq, magnitude, midband)
+    bandwidth = three_db_point(freq, magnitude, midband, upwards=True)
     peaking = 20 * np.log10(magnitude.max() / zmid)
 
     return {
@@ -97,21 +102,7 @@ def ac_figures(freq, zdiff, midband):
 
 def lower_corner(freq, response, midband):
     """Lower -3 dB point, searched from the midband downwards."""
-    magnitude = np.abs(response)
-    zmid = log_interpolate(freq, magnitude, midband)
-    target = zmid / np.sqrt(2)
-
-    below = freq < midband
-    sweep = np.concatenate((freq[below], [midband]))[::-1]
-    level = np.concatenate((magnitude[below], [zmid]))[::-1]
-    crossed = np.nonzero(level <= target)[0]
-    if crossed.size == 0:
-        raise MeasureError(f"response stays above -3 dB down to {freq[0]:g} Hz")
-
-    k = crossed[0]
-    x = np.log10(sweep[k - 1 : k + 1])
-    y = np.log10(level[k - 1 : k + 1])
-    return 10 ** (x[0] + (np.log10(target) - y[0]) * (x[1] - x[0]) / (y[1] - y[0]))
+    return three_db_point(freq, np.abs(response), midband, upwards=False)
 
 
 # ----------------------------------------------------------------------------

@@ -22,9 +22,10 @@ from pathlib import Path
 
 import numpy as np
 
-from . import MeasureError, check_finite, parse_value, print_figures
+from . import MeasureError, check_finite, parse_value, run_command
 from .netlist import MOS_MODEL, flatten, logical_lines, read_subcircuits, split_instance
 from .spice import environment, run_deck
+from .waveform import window_samples
 from .wrdata import read_wrdata
 
 
@@ -137,14 +138,7 @@ def terminal_nets(devices):
 
 def window_rms(time, values, start, stop):
     """RMS over [start, stop] of a trace that is linear between samples."""
-    if start < time[0] or stop > time[-1]:
-        raise MeasureError(f"window {start:g} s to {stop:g} s is not covered by the transient run")
-    if stop <= start:
-        raise MeasureError(f"empty window at {start:g} s")
-
-    inside = (time > start) & (time < stop)
-    t = np.concatenate(([start], time[inside], [stop]))
-    v = np.concatenate(([np.interp(start, time, values)], values[inside], [np.interp(stop, time, values)]))
+    t, v = window_samples(time, values, start, stop)
 
     # exact square of each linear piece, where the trapezoid would read high
     square = np.sum(np.diff(t) * (v[:-1] ** 2 + v[:-1] * v[1:] + v[1:] ** 2) / 3)
@@ -432,20 +426,7 @@ def build_parser():
 
 
 def main(argv=None):
-    try:
-        args = build_parser().parse_args(argv)
-        with np.errstate(divide="raise", invalid="raise", over="raise"):
-            figures, notes = args.run(args)
-        check_finite(figures)
-    except MeasureError as error:
-        print(f"stress: {error}", file=sys.stderr)
-        return 1
-    except Exception as error:
-        print(f"stress: {type(error).__name__}: {error}".replace("\n", " "), file=sys.stderr)
-        return 1
-
-    print_figures("stress", figures, notes)
-    return 0
+    return run_command("stress", build_parser, argv)
 
 
 if __name__ == "__main__":

@@ -16,8 +16,8 @@ BASELINE = 10e-9     # s, averaged before each rising edge
 GUARD    = 0.5e-9    # s, left out ahead of each falling edge
 
 
-def window_mean(time, values, start, stop):
-    """Time-weighted mean over [start, stop] of an unevenly sampled trace."""
+def window_samples(time, values, start, stop):
+    """The samples of [start, stop], with the trace interpolated at both ends."""
     if start < time[0] or stop > time[-1]:
         raise MeasureError(f"window {start:g} s to {stop:g} s is not covered by the transient run")
     if stop <= start:
@@ -26,6 +26,12 @@ def window_mean(time, values, start, stop):
     inside = (time > start) & (time < stop)
     t = np.concatenate(([start], time[inside], [stop]))
     v = np.concatenate(([np.interp(start, time, values)], values[inside], [np.interp(stop, time, values)]))
+    return t, v
+
+
+def window_mean(time, values, start, stop):
+    """Time-weighted mean over [start, stop] of an unevenly sampled trace."""
+    t, v = window_samples(time, values, start, stop)
     return np.trapezoid(v, t) / (stop - start)
 
 
