@@ -55,8 +55,8 @@ ib_buf      bias input  20 uA for the two followers
 3 Operating conditions
 ======================
 
-Every figure of this datasheet holds over the conditions in the next table. The three corners
-are the specification's.
+The figures of this datasheet are given over the conditions in the next table. The three
+corners are the specification's.
 
 ================ ======= ======= ======= ======= ==========================================
 Corner           Process Supply  Temp.   R and C Use
@@ -68,17 +68,18 @@ fast             ff      1.98 V  85 C    low     lowest transimpedance, highest 
 
 The photodiode is 0.5 pF, each output carries 1 pF, and the average photocurrent lies between
 0 uA and 50 uA. Five crossings of these ranges (fast at 1.62 V, slow with low passives, fast
-with high passives, slow at 85 C and fast at -20 C with 1.98 V) were run outside sign-off, and
-every locked row holds there too.
+with high passives, slow at 85 C and fast at -20 C with 1.98 V) were run outside sign-off on the
+extracted core (``make crossings`` on commit 1100edf, ``doc/notes/corner-crossings.md``). Every
+locked row was met there, and the supply sensitivity row was missed as at slow and fast.
 
 4 Electrical characteristics
 ============================
 
-The next table gives each figure at the typical corner with no photocurrent, and its least and greatest value over the
-three corners and the photocurrents 0 uA and 50 uA (the offset also at 25 uA). Every figure
-is from ``signoff run signoff/temvor.toml`` as ``.ci/run`` runs it on commit RUN_COMMIT, with the
-core extracted (capacitance only) and the restoration loop and followers simulated from their
-schematics. The source column says where each figure comes from: E for the extracted core in the
+The next table gives each figure at the typical corner with no photocurrent, and its least and
+greatest value over the three corners and the photocurrents 0 uA and 50 uA (the offset also at
+25 uA). Every figure is from ``signoff run signoff/temvor.toml`` as ``.ci/run`` runs it on commit
+7c17acf, with the core extracted (capacitance only) and the restoration loop and followers
+simulated from their schematics. The source column says where each figure comes from: E for the extracted core in the
 chain, M for the Verilog-A model against that chain.
 
 .. csv-table::
@@ -86,8 +87,8 @@ chain, M for the Verilog-A model against that chain.
    :widths: 30, 22, 8, 7, 7, 7, 7, 12, 6
 
    "Differential transimpedance", "1 MHz", ">= 66", 68.9, 72.3, 74.8, "dBOhm", "zt", "E"
-   "-3 dB bandwidth", "", ">= 200", 946, 1069, 1069, "MHz", "bw", "E"
-   "Peaking above the midband", "whole sweep", "<= 2", 0.07, 0.08, 0.33, "dB", "peaking", "E"
+   "-3 dB bandwidth", "", ">= 200", 945, 1069, 1069, "MHz", "bw", "E"
+   "Peaking above the midband", "whole sweep", "<= 2", 0.07, 0.08, 0.34, "dB", "peaking", "E"
    "Input noise current", "1 kHz to 200 MHz", "<= 200", 85.6, 96.3, 130.1, "nA rms", "noise", "E"
    "Restoration loop phase margin", "", ">= 55", 87.4, 88.6, 89.0, "deg", "loop_pm", "E"
    "Output offset", "after the loop", "+-15", -0.35, -0.34, -0.31, "mV", "offset", "E"
@@ -96,12 +97,13 @@ chain, M for the Verilog-A model against that chain.
    "Pulse amplitude against AC", "10 uA, 20 ns, tt only", "<= 10", "", 1.34, "", "%", "function_tt", "E"
    "Pulse train after a supply ramp", "10 uA, 20 ns", "<= 10", 0.77, 1.30, 2.54, "%", "function", "E"
    "Start-up", "supply ramp to 15 mV", "<= 200", 0, 14.5, 28.0, "us", "startup", "E"
-   "Core shunt loop phase margin", "", ">= 45", 62.3, 70.0, 78.4, "deg", "core_pm", "E"
-   "Replica shunt loop phase margin", "", ">= 45", 65.4, 72.2, 79.8, "deg", "replica_pm", "E"
-   "Model against chain", "midband transimpedance", "<= 0.5", MODEL_MIN, MODEL_TT, MODEL_MAX, "dB", "model_zt", "M"
+   "Core shunt loop phase margin", "", ">= 45", 62.3, 69.9, 78.4, "deg", "core_pm", "E"
+   "Replica shunt loop phase margin", "", ">= 45", 65.4, 72.2, 79.7, "deg", "replica_pm", "E"
+   "Model against chain", "midband transimpedance", "<= 0.5", 0.005, 0.011, 0.018, "dB", "model_zt", "M"
 
 The offset is the systematic one. Over the 200 seeded mismatch runs at slow the offset has a
-sigma of 1.73 mV and reaches 6.35 mV at most, with a separate draw for every drawn finger.
+sigma of 1.74 mV and reaches 6.35 mV at most, at 0 uA and 50 uA alike, with a separate draw for
+every drawn finger. These are the values for the model's ``offset`` and ``offset_sigma``.
 
 The project adds the rows in the next table to the specification's.
 
@@ -111,13 +113,13 @@ The project adds the rows in the next table to the specification's.
 
    "Start-up with input offset", "-6 uA", "<= 200", 0, 0, 0, "us", "startup_offset", "E"
    "Loop bench imbalance", "before any balancing", "<= 15", 0.31, 0.34, 0.35, "mV", "loop_balance", "E"
-   "Input-referred supply sensitivity", "1 kHz to 200 MHz", "<= 20", 9.7, 9.7, 38.4, "nA/mV", "ripple", "E"
+   "Input-referred supply sensitivity", "1 kHz to 200 MHz", "<= 20", 9.8, 9.8, 38.4, "nA/mV", "ripple", "E"
 
 The supply sensitivity is missed at slow and fast after three recorded attempts. The replica's
 MIM input capacitor spreads with the process while the photodiode's 0.5 pF does not, so ``ref``
 stops following the supply gain of ``tia_out`` near 200 MHz. A supply with 5 mV of ripple then
-adds up to 190 nA of input-referred current at those corners, so the supply must be filtered to
-about 2.5 mV of ripple above 1 MHz to stay under the noise floor.
+adds up to 190 nA of input-referred current at those corners, so the supply ripple must stay
+under about 2.5 mV in that band to stay under the 100 nA noise floor.
 
 5 Typical performance curves
 ============================
@@ -176,17 +178,32 @@ Its parameters are fitted at each corner by the sign-off bench ``model``
 block is the extracted core with the followers and the OTA's inputs as loads and a DC-only sink
 that balances its outputs. The follower block drives the followers at the core's output level,
 and the restore block sweeps the sink's current against its gate through a DC-only servo. A
-slow photocurrent ramp on the core block gives the pair's compression. The
-fitted card is written to the run folder as ``model.spice``. The next table compares the model
-with the whole chain in the same ac deck, from the same run.
+slow photocurrent ramp on the core block gives the pair's compression. The fitted card is
+written to the run folder as ``model.spice``. The next table compares the model
+with the whole chain in the same ac deck, from the run named in section 4, as model / chain. The
+error is that of the signed midband transimpedance, which reads at least 9.5 dB when the two
+signs differ. The noise is integrated from 1 kHz to 200 MHz, and the deck's sweep is coarser than
+the ac bench's, so the chain's bandwidth reads a few MHz below section 4.
 
-MODEL_TABLE
+.. csv-table::
+   :header: "Corner", "Iavg (uA)", "Zt (dBOhm)", "Error (dB)", "Bandwidth (MHz)", "Peaking (dB)", "High-pass (kHz)", "Noise (nA rms)"
+   :widths: 8, 8, 16, 10, 14, 12, 14, 14
 
-The high-pass corner and the bandwidth follow the chain within a few percent. The model's
-peaking at slow and 0 uA stays at 0.08 dB where the chain reads 0.33 dB, because the OTA's
-right-half-plane zero near 2.6 MHz is not modelled. The planted fault of the model bench (the
-second follower biased from ``ib_tail``) moves the chain's midband transimpedance away from the
-blocks' by more than 1 dB, and ``model_zt`` then fails.
+   "tt", 0, "72.34 / 72.35", 0.008, "1045 / 1066", "0.08 / 0.08", "20.6 / 20.5", "98.1 / 96.6"
+   "tt", 50, "72.39 / 72.40", 0.011, "1039 / 1064", "0.11 / 0.11", "32.2 / 31.7", "111.7 / 108.2"
+   "slow", 0, "74.72 / 74.73", 0.014, "935 / 946", "0.08 / 0.33", "27.0 / 26.8", "89.0 / 85.9"
+   "slow", 50, "74.77 / 74.79", 0.018, "930 / 942", "0.11 / 0.11", "40.1 / 39.5", "99.0 / 94.5"
+   "fast", 0, "68.90 / 68.90", 0.004, "989 / 1028", "0.06 / 0.07", "13.9 / 13.9", "115.6 / 115.7"
+   "fast", 50, "68.94 / 68.94", 0.005, "982 / 1026", "0.10 / 0.10", "23.3 / 23.0", "133.6 / 130.9"
+
+The midband transimpedance follows the chain within 0.02 dB, and the high-pass corner and the
+bandwidth within 5 %. At slow and 0 uA the chain rises 0.33 dB near 500 MHz, which the fitted
+pole pairs flatten, so the model's peaking there is that of its loop (0.08 dB near 350 kHz). The
+model's noise reads up to 5 % above the chain's, because its sink and OTA noise are fitted as
+white and flicker parts. The planted fault of the model bench
+(the second follower biased from ``ib_tail``) leaves every block as it is, and in the same run
+it moves the chain 1.36 dB, 1.58 dB and 2.07 dB away from the model at slow, tt and fast (worst of
+0 uA and 50 uA), so ``model_zt`` fails at every corner.
 
 On a seeded train of 10,000 pulses of 1 uA to 50 uA on an average photocurrent swept from 0 uA
 to 50 uA (``make long``, tt, commit 1f9856e), the model reads pulses below 10 uA within 2.1 % of
@@ -241,9 +258,9 @@ bring the whole IP to about 8,100 um2.
 ==============================
 
 Temvor takes its input stage from a self-biased complementary current-reuse power amplifier in
-65 nm CMOS that was built to study aging under DC and RF stress ("An experimental study of aging
-under DC and RF stress on a self-biased complementary current-reuse power amplifier", untitled in
-its copy, section 2). That amplifier is an NMOS/PMOS inverter of 180 um / 60 nm devices held at
+65 nm CMOS that was built to study aging under DC and RF stress. The study's copy carries no title,
+and it is cited here as the untitled study of that amplifier (section 2 describes it). That
+amplifier is an NMOS/PMOS inverter of 180 um / 60 nm devices held at
 its trip point by an external resistor, with an RC network for 50 Ohm matching from 300 MHz to
 8 GHz. The changes are listed below with their reasons.
 
@@ -252,8 +269,8 @@ its trip point by an external resistor, with an RC network for 50 Ohm matching f
   Bandwidth is set by the shunt-feedback loop around the photodiode's capacitance, and noise by
   the two transconductances that the current-reuse inverter adds.
 - The feedback resistor is on chip, a res_high_po array of one unit size. It sets both the trip
-  point and the transimpedance, and res_high_po keeps its temperature coefficient and noise in
-  the kit's models where res_xhigh_po does not.
+  point and the transimpedance. res_high_po keeps its temperature coefficient in ngspice, where
+  res_xhigh_po loses it and can give a false operating point.
 - A full-size replica of the input stage gives the reference level. The inverter's trip point
   moves with process, supply and temperature, and the replica follows it so the post-amplifier
   sees only the signal.
@@ -264,13 +281,13 @@ its trip point by an external resistor, with an RC network for 50 Ohm matching f
 - The supply is 1.62 V to 1.98 V, the range of the kit's 1.8 V devices, where the original ran at
   1.2 V in its own 65 nm process.
 
-The aging studies stressed the original at 2.8 V supply and up to 10 dBm of input for 30 minutes.
-They found the NMOS's threshold voltage and mobility degrading more than the PMOS's ("Aging in
-CMOS RF Linear Power Amplifiers: An Experimental Study", section III.A, and the untitled study,
-section 3), and proposed the RMS of the total Vgs and Vds as the measure of combined DC and RF
-stress (same paper, section III.C). They also found the current-reuse stage more robust than a
+The untitled study stressed the amplifier at a 2.8 V supply with up to 10 dBm of input for 30
+minutes. It and "Aging in CMOS RF Linear Power Amplifiers: An Experimental Study" found the NMOS's
+threshold voltage and mobility degrading more than the PMOS's (section 3 of the first, section
+III.A of the second). The second proposed the RMS of the total Vgs and Vds as the measure of
+combined DC and RF stress (section III.C), and found the current-reuse stage more robust than a
 common-source one, because each device sees a lower Vds and the gain comes from both
-transconductances (same paper, section V.A). In Temvor the signal is a few hundred millivolts at
+transconductances (sections IV.B and V.A). In Temvor the signal is a few hundred millivolts at
 most and the devices sit near half the supply, so the RMS voltages of section 7 lie close to
 their DC values. The inverter's NMOS fingers carry 0.94 V of RMS Vds and 0.93 V of RMS Vgs at
 tt (1.03 V and 1.02 V at fast), more than the PMOS fingers' 0.86 V and 0.87 V, because the trip
@@ -278,5 +295,5 @@ point lies above half the supply. So here too the NMOS of the current-reuse stag
 larger stress. The replica's fingers carry the same voltages within 2 mV, so an aging shift of
 the trip point appears in both, and the restoration loop removes what is left. The highest
 stress of the chain is on the post-amplifier pair, 1.35 V of RMS Vds at fast, and no device sees
-more than 1.46 V of |Vds| or 1.28 V of |Vgs| at any corner, against the kit's 1.8 V and the
-references' 2.8 V of stress supply.
+more than 1.46 V of Vds or 1.28 V of Vgs in magnitude at any corner, against the kit's 1.8 V and
+the 2.8 V of the stress experiments.

@@ -39,6 +39,7 @@ The blocks are in the following files.
 | output follower | design/out_buffer.spice |
 | core cell | design/core.spice, drawn in layout/core.tcl |
 | top level | design/temvor.spice |
+| behavioural model | model/temvor.va |
 
 The drawn core is 2647.5 um2 (50.2 um x 52.7 um, `signoff run signoff/core.toml`, lvs). It holds
 one row of eight inverter fingers in the order dummy, C R R C R C C R, dummy (core C and replica
