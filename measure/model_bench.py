@@ -161,9 +161,16 @@ def fit_model(folder, core):
         "noise_ota":         integrator_parts["white"],
         "noise_ota_flicker": integrator_parts["flicker"],
     }
-    rms = {"tia": tia_rms, "post": post_rms, "post limit": limit_rms, "follower": follower_rms, "integrator": integrator_rms,
-           "sink": sink_rms, "noise": noise_rms,
-           "integrator noise": integrator_noise_rms}
+    rms = {
+        "tia":              tia_rms,
+        "post":             post_rms,
+        "post limit":       limit_rms,
+        "follower":         follower_rms,
+        "integrator":       integrator_rms,
+        "sink":             sink_rms,
+        "noise":            noise_rms,
+        "integrator noise": integrator_noise_rms,
+    }
     return card, rms
 
 
