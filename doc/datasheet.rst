@@ -227,10 +227,11 @@ table. They see up to the supply itself, as the followers' drains do over their 
 =================
 
 The drawn core is 50.2 um by 52.74 um, 2647.5 um2, with zero DRC errors in Magic and KLayout and
-an LVS match (``signoff run signoff/core.toml``, SIGNOFF PASS). It holds one row of eight
-inverter fingers in the order dummy, C R R C R C C R, dummy (C the core, R the replica, on one
-centroid), eight interleaved Rf units of the core and the replica, the replica's 0.5 pF MIM and
-fixed sink, and the post-amplifier pair as a cross-coupled quad with interleaved loads.
+an LVS match (``signoff run signoff/core.toml`` on commit 7c17acf, SIGNOFF PASS). It holds one
+row of eight inverter fingers in the order dummy, C R R C R C C R, dummy (C the core, R the
+replica, on one centroid), eight interleaved Rf units of the core and the replica, the replica's
+0.5 pF MIM and fixed sink, and the post-amplifier pair as a cross-coupled quad with interleaved
+loads.
 
 .. figure:: plots/layout.png
 

@@ -136,24 +136,16 @@ def save(figure, out, name, source):
     return path
 
 
-def plot_transimpedance(curves, out, source):
+def plot_corners(curves, out, source, name, ylabel, logarithmic, legend):
+    """One curve a corner against frequency."""
     figure, axes = plt.subplots(figsize=(WIDTH, HEIGHT), layout="constrained")
-    for corner, (freq, zt) in curves.items():
-        axes.semilogx(freq, zt, label=corner)
+    draw = axes.loglog if logarithmic else axes.semilogx
+    for corner, (freq, values) in curves.items():
+        draw(freq, values, label=corner)
     axes.set_xlabel("Frequency (Hz)")
-    axes.set_ylabel("Transimpedance (dBOhm)")
-    axes.legend(loc="lower center")
-    return save(figure, out, "transimpedance.png", source)
-
-
-def plot_noise(curves, out, source):
-    figure, axes = plt.subplots(figsize=(WIDTH, HEIGHT), layout="constrained")
-    for corner, (freq, density) in curves.items():
-        axes.loglog(freq, density, label=corner)
-    axes.set_xlabel("Frequency (Hz)")
-    axes.set_ylabel("Input noise current (pA/\u221aHz)")
-    axes.legend(loc="upper right")
-    return save(figure, out, "noise.png", source)
+    axes.set_ylabel(ylabel)
+    axes.legend(loc=legend)
+    return save(figure, out, name, source)
 
 
 def plot_pulse(curve, out, source):
@@ -231,8 +223,10 @@ def main(argv=None):
         out.mkdir(parents=True, exist_ok=True)
         written = [
             plot_layout(args.gds, out),
-            plot_transimpedance(curves["zt"], out, label(runs["ac"])),
-            plot_noise(curves["noise"], out, label(runs["noise"])),
+            plot_corners(curves["zt"], out, label(runs["ac"]), "transimpedance.png",
+                         "Transimpedance (dBOhm)", False, "lower center"),
+            plot_corners(curves["noise"], out, label(runs["noise"]), "noise.png",
+                         "Input noise current (pA/\u221aHz)", True, "upper right"),
             plot_pulse(curves["pulse"], out, label(runs["pulse"])),
             plot_loop(curves["loop"], out, label(runs["loop"])),
         ]

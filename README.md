@@ -41,11 +41,11 @@ The blocks are in the following files.
 | top level | design/temvor.spice |
 | behavioural model | model/temvor.va |
 
-The drawn core is 2647.5 um2 (50.2 um x 52.7 um, `signoff run signoff/core.toml`, lvs). It holds
-one row of eight inverter fingers in the order dummy, C R R C R C C R, dummy (core C and replica
-R share one centroid), an array of eight Rf units with the core's and the replica's interleaved,
-the replica's 0.5 pF MIM and fixed sink, and the post-amplifier pair as a cross-coupled quad with
-interleaved loads and a tail mirror of equal fingers.
+The drawn core is 2647.5 um2 (50.2 um x 52.7 um, `signoff run signoff/core.toml` on commit
+7c17acf). It holds one row of eight inverter fingers in the order dummy, C R R C R C C R, dummy
+(core C and replica R share one centroid), an array of eight Rf units with the core's and the
+replica's interleaved, the replica's 0.5 pF MIM and fixed sink, and the post-amplifier pair as a
+cross-coupled quad with interleaved loads and a tail mirror of equal fingers.
 
 ## 2 Results
 
