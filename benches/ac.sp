@@ -3,12 +3,17 @@
 .include ../design/temvor.spice
 
 .param iavg=0
+.param range=0
 
 * supply and bench references
 vdd     vdd 0 {vdd}
 iibtail vdd ib_tail 20u
 iibota  vdd ib_ota  5u
 iibbuf  vdd ib_buf  20u
+
+* range select, from a logic output
+vrange  range_drive 0 {range*vdd}
+rrange  range_drive lo 1k
 
 * photodiode
 iph 0 in dc {iavg} ac 1
@@ -18,7 +23,7 @@ cpd in 0 0.5p
 cloadp outp 0 1p
 cloadn outn 0 1p
 
-xdut in outp outn vdd 0 ib_tail ib_ota ib_buf temvor
+xdut in outp outn vdd 0 ib_tail ib_ota ib_buf lo temvor
 
 .control
 set num_threads=1

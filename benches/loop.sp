@@ -3,12 +3,17 @@
 .include ../design/temvor.spice
 
 .param iavg=0
+.param range=0
 
 * supply and bench references
 vdd     vdd 0 {vdd}
 iibtail vdd ib_tail 20u
 iibota  vdd ib_ota  5u
 iibbuf  vdd ib_buf  20u
+
+* range select, from a logic output
+vrange  range_drive 0 {range*vdd}
+rrange  range_drive lo 1k
 
 * photodiode
 iph 0 in dc {iavg}
@@ -20,7 +25,7 @@ cloadn outn 0 1p
 
 * the top level opened between the sink's drain and the core's input, a port
 * boundary that stays the same when the core is drawn
-xcore    in pa_p pa_n ib_ota ib_tail vdd 0 core
+xcore    in pa_p pa_n ib_ota ib_tail lo vdd 0 core
 xrestore outp sense_n break ib_ota vdd 0 restore
 xbufp    pa_p outp ib_buf vdd 0 out_buffer
 xbufn    pa_n outn ib_buf vdd 0 out_buffer

@@ -3,6 +3,7 @@
 .include ../design/temvor.spice
 
 .param iavg=0
+.param range=0
 .param ipulse=10u
 
 * supply and bench references
@@ -10,6 +11,10 @@ vdd     vdd 0 {vdd}
 iibtail vdd ib_tail 20u
 iibota  vdd ib_ota  5u
 iibbuf  vdd ib_buf  20u
+
+* range select, from a logic output
+vrange  range_drive 0 {range*vdd}
+rrange  range_drive lo 1k
 
 * photodiode, 20 ns pulses with 200 ps edges
 iph 0 in dc {iavg} ac 1 pulse({iavg} {iavg+ipulse} 50n 200p 200p 20n 100n 2)
@@ -19,7 +24,7 @@ cpd in 0 0.5p
 cloadp outp 0 1p
 cloadn outn 0 1p
 
-xdut in outp outn vdd 0 ib_tail ib_ota ib_buf temvor
+xdut in outp outn vdd 0 ib_tail ib_ota ib_buf lo temvor
 
 .control
 set num_threads=1

@@ -3,6 +3,7 @@
 .include ../design/temvor.spice
 
 .param iavg=0
+.param range=0
 
 * supply through its bond wire and source resistance
 vsupply supply 0 dc {vdd} ac 0
@@ -14,6 +15,10 @@ iibtail vdd ib_tail 20u
 iibota  vdd ib_ota  5u
 iibbuf  vdd ib_buf  20u
 
+* range select, from a logic output
+vrange  range_drive 0 {range*vdd}
+rrange  range_drive lo 1k
+
 * photodiode
 iph 0 in dc {iavg} ac 1
 cpd in 0 0.5p
@@ -22,7 +27,7 @@ cpd in 0 0.5p
 cloadp outp 0 1p
 cloadn outn 0 1p
 
-xdut in outp outn vdd 0 ib_tail ib_ota ib_buf temvor
+xdut in outp outn vdd 0 ib_tail ib_ota ib_buf lo temvor
 
 .control
 set num_threads=1

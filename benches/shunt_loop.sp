@@ -11,6 +11,10 @@ iibtail vdd ib_tail 20u
 iibota  vdd ib_ota  5u
 iibbuf  vdd ib_buf  20u
 
+* range select, from a logic output
+vrange  range_drive 0 {range*vdd}
+rrange  range_drive lo 1k
+
 * photodiode
 iph 0 in dc {iavg}
 cpd in 0 0.5p
@@ -19,7 +23,7 @@ cpd in 0 0.5p
 cloadp outp 0 1p
 cloadn outn 0 1p
 
-xcore    in pa_p pa_n ib_ota ib_tail vdd 0 opened closed core
+xcore    in pa_p pa_n ib_ota ib_tail lo vdd 0 opened closed core
 xrestore outp outn in ib_ota vdd 0 restore
 xbufp    pa_p outp ib_buf vdd 0 out_buffer
 xbufn    pa_n outn ib_buf vdd 0 out_buffer

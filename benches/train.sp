@@ -3,6 +3,7 @@
 .include ../design/temvor.spice
 
 .param iavg=0
+.param range=0
 .param ipulse=10u
 
 * supply and bench references, ramped together in 10 us
@@ -10,6 +11,10 @@ vdd     vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 iibtail vdd ib_tail dc 20u pwl(0 0 10u 20u)
 iibota  vdd ib_ota  dc 5u  pwl(0 0 10u 5u)
 iibbuf  vdd ib_buf  dc 20u pwl(0 0 10u 20u)
+
+* range select, from a logic output
+vrange  range_drive 0 dc {range*vdd} pwl(0 0 10u {range*vdd})
+rrange  range_drive lo 1k
 
 * photodiode: average from the start, 20 ns pulses every 1 us from 300 us
 iph 0 in dc {iavg} ac 1 pulse({iavg} {iavg+ipulse} 300u 200p 200p 20n 1u 5)
@@ -19,7 +24,7 @@ cpd in 0 0.5p
 cloadp outp 0 1p
 cloadn outn 0 1p
 
-xdut in outp outn vdd 0 ib_tail ib_ota ib_buf temvor
+xdut in outp outn vdd 0 ib_tail ib_ota ib_buf lo temvor
 
 .control
 set num_threads=1

@@ -6,8 +6,8 @@
 .include restore.spice
 .include out_buffer.spice
 
-.subckt temvor in outp outn vdd vss ib_tail ib_ota ib_buf
-xcore    in pa_p pa_n ib_ota ib_tail vdd vss core
+.subckt temvor in outp outn vdd vss ib_tail ib_ota ib_buf lo
+xcore    in pa_p pa_n ib_ota ib_tail lo vdd vss core
 xrestore outp outn in ib_ota vdd vss restore
 xbufp    pa_p outp ib_buf vdd vss out_buffer
 xbufn    pa_n outn ib_buf vdd vss out_buffer

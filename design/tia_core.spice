@@ -11,7 +11,7 @@ xn out in vss vss sky130_fd_pr__nfet_01v8_lvt w=3.6  l=0.15 ad=0.882 as=0.882 pd
 xp out in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14.4 l=0.35 ad=2.088 as=2.088 pd=14.98 ps=14.98   $ 4x the NMOS width puts the trip point at 0.95 V at tt
 .ends tia_finger
 
-* Rf unit, one size for the core and the replica
+* Rf unit, one size for Rf and Rf_lo, in the core and the replica
 * 1.41 um wide for matching, 1.6 kOhm at 325 ohm/sq plus its heads
 .subckt tia_rf_unit a b vss
 xr a b vss sky130_fd_pr__res_high_po_1p41 l=5.74
@@ -38,9 +38,39 @@ x4 m2  out vss tia_rf_unit
 .ends tia_rf
 
 * ============================================================================
+* second range: switch and three Rf units in parallel with Rf
+* ============================================================================
+
+* Both ends of the switch rest at the trip point, where an lvt NMOS has
+* little drive at slow, so the PMOS carries the branch there. The switch sits
+* on the input side, where its junctions add to the 0.5 pF photodiode; those
+* on the branch side reach tia_out through the units, and they bound its
+* size, because the branch, off, may cost the first range 5% of bandwidth.
+.subckt tia_rf_lo in out lo lo_n vdd vss
+xsn branch lo   in vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=3.48 as=3.48 pd=27.48 ps=27.48   $ 4 fingers, most of the switch at fast
+xsp branch lo_n in vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 ad=9.28 as=9.28 pd=68.64 ps=68.64   $ 8 fingers, about 400 Ohm at slow
+x1  branch out vss tia_rf_unit
+x2  branch out vss tia_rf_unit
+x3  branch out vss tia_rf_unit
+.ends tia_rf_lo
+
+* ============================================================================
+* input clamp
+* ============================================================================
+
+* A diode-connected lvt NMOS from in to tia_out. In use in - tia_out stays
+* under 0.1 V in either range, where the clamp carries nA. A return of mA
+* drives tia_out to vss and the clamp holds in within one Vgs of it.
+.subckt tia_clamp in out vss
+xc in in out vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=1.74 as=3.48 pd=13.74 ps=27.48   $ 4 fingers, holds in at 1.8 V for 5 mA at slow
+.ends tia_clamp
+
+* ============================================================================
 * core
 * ============================================================================
-.subckt tia_core in tia_out vdd vss
-xamp in tia_out vdd vss tia_amp
-xrf  in tia_out vss tia_rf
+.subckt tia_core in tia_out lo lo_n vdd vss
+xamp   in tia_out vdd vss tia_amp
+xrf    in tia_out vss tia_rf
+xrf_lo in tia_out lo lo_n vdd vss tia_rf_lo
+xclamp in tia_out vss tia_clamp
 .ends tia_core

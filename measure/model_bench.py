@@ -13,13 +13,14 @@ levels.spice, which this command writes into the run folder.
 """
 
 import argparse
+import os
 import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import MeasureError, check_finite, print_figures
+from . import MeasureError, check_finite, parse_value, print_figures
 from .fit import (amplifier_noise, at_frequency, fit_follower, fit_input_noise, fit_integrator, fit_limit, fit_stage,
                   fit_sink, fit_tia, sink_noise, worst, zt_error_db)
 from .frequency import ac_figures, lower_corner
@@ -58,7 +59,8 @@ class Parser(argparse.ArgumentParser):
 def write_netlist(folder, design):
     header = Path(environment("SIGNOFF_HEADER")).read_text()
     netlist = Path(environment("SIGNOFF_NETLIST")).read_text()
-    text = header + "\n.param iavg=0\n" + netlist + "\n" + top_level(design, "temvor")
+    selected = parse_value(os.environ.get("SIGNOFF_RANGE", "0"))
+    text = header + f"\n.param iavg=0\n.param range={selected:g}\n" + netlist + "\n" + top_level(design, "temvor")
     (folder / "netlist.spice").write_text(text)
 
 

@@ -151,7 +151,9 @@ def open_drains(flat, gate, drain, new_net):
 
     Returns the new lines and the width moved for each device model. The kit's
     MOS are subcircuits with nodes d g s b, and a device drawn with its source
-    on the output net counts as a drain there.
+    on the output net counts as a drain there. A device with a diffusion on
+    the gate net is diode-connected across the loop, like the input clamp, so
+    it belongs to the feedback network and stays.
     """
     moved = {}
     lines = []
@@ -159,7 +161,8 @@ def open_drains(flat, gate, drain, new_net):
         fields = line.split()
         if fields[0][0].lower() == "x":
             nodes, model, parameters = split_instance(fields)
-            if MOS_MODEL.fullmatch(model) and len(nodes) == 4 and nodes[1] == gate and drain in (nodes[0], nodes[2]):
+            amplifying = MOS_MODEL.fullmatch(model) and len(nodes) == 4 and nodes[1] == gate and gate not in (nodes[0], nodes[2])
+            if amplifying and drain in (nodes[0], nodes[2]):
                 if nodes[0] == drain and nodes[2] == drain:
                     raise MeasureError(f"{fields[0]} has drain and source on {drain}")
                 nodes = [new_net if node == drain and index in (0, 2) else node for index, node in enumerate(nodes)]

@@ -50,9 +50,10 @@ def write_netlist(args, folder):
     netlist = Path(environment("SIGNOFF_NETLIST")).read_text()
     header = Path(environment("SIGNOFF_HEADER")).read_text()
     iavg = parse_value(os.environ.get("SIGNOFF_IAVG", "0"))
+    selected = parse_value(os.environ.get("SIGNOFF_RANGE", "0"))
 
     lines, moved = broken_cell(netlist, args.cell, args.gate, args.drain, dict(args.expect))
-    text = header + f"\n.param iavg={iavg:.6g}\n" + without_cell(netlist, args.cell) + "\n".join(lines) + "\n"
+    text = header + f"\n.param iavg={iavg:.6g}\n.param range={selected:g}\n" + without_cell(netlist, args.cell) + "\n".join(lines) + "\n"
     (folder / "netlist.spice").write_text(text)
     return moved
 

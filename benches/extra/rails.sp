@@ -3,6 +3,7 @@
 .include ../../design/temvor.spice
 
 .param iavg=0
+.param range=0
 .param ipulse=10u
 .param rail=0
 
@@ -12,6 +13,10 @@ iibtail vdd ib_tail 20u
 iibota  vdd ib_ota  5u
 iibbuf  vdd ib_buf  20u
 
+* range select, from a logic output
+vrange  range_drive 0 {range*vdd}
+rrange  range_drive lo 1k
+
 * photodiode: average from the start, 20 ns pulses every 1 us from 300 us
 iph 0 in dc {iavg} ac 1 pulse({iavg} {iavg+ipulse} 300u 200p 200p 20n 1u 5)
 cpd in 0 0.5p
@@ -20,7 +25,7 @@ cpd in 0 0.5p
 cloadp outp 0 1p
 cloadn outn 0 1p
 
-xdut in outp outn vdd 0 ib_tail ib_ota ib_buf temvor
+xdut in outp outn vdd 0 ib_tail ib_ota ib_buf lo temvor
 
 * sink gate held at a rail in the initial operating point, then released
 .ic v(xdut.xrestore.gate)={rail*vdd}

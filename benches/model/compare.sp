@@ -17,12 +17,16 @@ iibtail  vdd ib_tail 20u
 iibota   vdd ib_ota  5u
 iibbuf   vdd ib_buf  20u
 
+* range select, from a logic output
+vrange   range_drive 0 {range*vdd}
+rrange   range_drive lo 1k
+
 iph      0 in dc {iavg} ac 1
 cpd      in 0 0.5p
 cloadp   outp 0 1p
 cloadn   outn 0 1p
 
-xdut     in outp outn vdd 0 ib_tail ib_ota ib_buf temvor
+xdut     in outp outn vdd 0 ib_tail ib_ota ib_buf lo temvor
 
 * ============================================================================
 * Model, on the same bench

@@ -10,11 +10,15 @@ iibtail vdd ib_tail 20u
 iibota  vdd ib_ota  5u
 iibbuf  vdd ib_buf  20u
 
+* range select, from a logic output
+vrange  range_drive 0 {range*vdd}
+rrange  range_drive lo 1k
+
 * photodiode
 iph 0 in dc {iavg} ac 1
 cpd in 0 0.5p
 
-xcore    in pa_p pa_n ib_ota ib_tail vdd 0 core
+xcore    in pa_p pa_n ib_ota ib_tail lo vdd 0 core
 xbufp    pa_p outp ib_buf vdd 0 out_buffer
 xbufn    pa_n outn ib_buf vdd 0 out_buffer
 cloadp   outp 0 1p
