@@ -7,19 +7,24 @@ PDK_ROOT ?= /opt/pdk
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test pytest layout extracted signoff pending rails crossings stress plots long clean
+.PHONY: sim test deps pytest layout extracted signoff pending rails crossings stress plots long clean
 
-# whole chain, pulse bench at tt
-sim:
+# whole chain, pulse bench at tt, on the drawn core
+sim: deps layout
 	signoff sim signoff/temvor.toml pulse --corner tt
 
 test: pending pytest layout extracted signoff
+
+# Python packages that the measurement code imports
+deps:
+	@$(PYTHON) -c "import numpy, scipy, pytest" 2>/dev/null || \
+	  $(PYTHON) -m pip install -q --disable-pip-version-check numpy scipy pytest
 
 pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-pytest:
+pytest: deps
 	$(PYTHON) -m pytest -q
 
 # drawn core, from the Magic script
@@ -35,20 +40,20 @@ extracted: layout
 	$(PYTHON) -m measure multipliers design/*.spice build/extracted/core.spice
 
 # every configuration, whole
-signoff: layout
+signoff: deps layout
 	@set -e; for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config; \
 	done
 
 # outside CI: loop recovery from each OTA output rail, every corner
-rails:
+rails: deps layout
 	@for corner in tt slow fast; do \
 	  signoff sim benches/extra/extra.toml rails --corner $$corner --at rail=0,1; \
 	done
 
 # outside CI: the core's benches at the crossings of the specification's ranges
-crossings: layout
+crossings: deps layout
 	@for corner in fast_hot_low slow_passives_low fast_passives_high slow_hot fast_cold_high; do \
 	  for bench in ac noise loop core_loop replica_loop offset train ripple; do \
 	    signoff sim benches/extra/extra.toml $$bench --corner $$corner --samples 0; \
@@ -64,7 +69,7 @@ plots:
 # outside CI: peak and RMS voltages of every MOS at each corner, for the datasheet
 # Sign-off empties its run folder on every run, so each corner's table is
 # copied out before the next corner starts.
-stress: layout
+stress: deps layout
 	@set -e; mkdir -p build/stress; for corner in tt slow fast; do \
 	  rm -f build/stress/$$corner.csv; \
 	  signoff sim benches/extra/extra.toml stress --corner $$corner; \
@@ -73,7 +78,7 @@ stress: layout
 	$(PYTHON) -m measure.stress table build/stress/tt.csv build/stress/slow.csv build/stress/fast.csv --output doc/stress.rst
 
 # outside CI: the model on a seeded 10,000-pulse train, and its speed against the chain
-long: layout
+long: deps layout
 	signoff sim signoff/temvor.toml model --corner tt
 	$(PYTHON) -m measure.long_run --bench build/signoff/temvor.sim.model/spec/model/tt \
 	  --deck benches/extra/long.sp --folder build/long

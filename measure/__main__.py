@@ -11,6 +11,7 @@ from . import MeasureError, parse_value, run_command
 from .frequency import ac_figures, loop_figures, midband_magnitude, return_ratio, ripple_figures
 from .waveform import pulse_figures, settle_time
 from .netlist import resistor_multipliers
+from .overload import OUTPUT, VECTORS, gate_voltage, recovery_times
 from .wrdata import locate, read_table, read_wrdata
 
 
@@ -93,6 +94,15 @@ def run_ripple(args):
     return ripple_figures(freq, vectors["zt"], vectors["hsupply"], low, high), []
 
 
+def run_step(args):
+    levels = []
+    for name in (args.first, args.second):
+        freq, vectors = read_wrdata(name, "frequency", ["zdiff"], complex_vectors=True)
+        levels.append(20 * np.log10(midband_magnitude(freq, vectors["zdiff"], args.midband)))
+    first, second = levels
+    return {"zt_first_dbohm": first, "zt_second_dbohm": second, "step_db": first - second}, []
+
+
 def run_multipliers(args):
     found = []
     for name in args.files:
@@ -126,6 +136,17 @@ def run_train(args):
     figures, time, vdiff = pulse_error(args)
     figures["settle_us"] = settle_time(time, vdiff, args.window, args.band) / 1e-6
     return figures, []
+
+
+def run_overload(args):
+    time, traces = read_wrdata(args.file, "time", VECTORS, complex_vectors=False)
+    recoveries = recovery_times(time, traces[OUTPUT], *args.pulses, args.band)
+    gate_v, net, when = gate_voltage(time, traces, *args.pulses)
+
+    worst = int(np.argmax(recoveries))
+    notes = [f"gate_v across in - {net} at {when / 1e-9:.2f} ns",
+             "recovery_ns by pulse: " + " ".join(f"{value / 1e-9:.3f}" for value in recoveries)]
+    return {"gate_v": gate_v, "recovery_ns": recoveries[worst] / 1e-9}, notes
 
 
 def run_offset(args):
@@ -166,6 +187,12 @@ def build_parser():
     ripple.add_argument("--band", type=band, required=True)
     ripple.set_defaults(run=run_ripple)
 
+    step = commands.add_parser("step", help="transimpedance step between the ranges")
+    step.add_argument("first")
+    step.add_argument("second")
+    step.add_argument("--midband", type=number, default=1e6)
+    step.set_defaults(run=run_step)
+
     multipliers = commands.add_parser("multipliers", help="kit resistors with m=")
     multipliers.add_argument("files", nargs="+")
     multipliers.set_defaults(run=run_multipliers)
@@ -181,6 +208,12 @@ def build_parser():
     train.add_argument("--band", type=number, required=True)
     pulse.set_defaults(run=run_pulse)
     train.set_defaults(run=run_train)
+
+    overload = commands.add_parser("overload", help="input oxide voltage and recovery after mA returns")
+    overload.add_argument("file")
+    overload.add_argument("--pulses", type=pulse_train, required=True)
+    overload.add_argument("--band", type=number, required=True)
+    overload.set_defaults(run=run_overload)
 
     offset = commands.add_parser("offset", help="offset and drift over photocurrent")
     offset.add_argument("file")

@@ -39,7 +39,7 @@ def test_flatten_names_inner_nets(hierarchy):
     assert "xxamp_x1_xn out in vss vss sky130_fd_pr__nfet_01v8_lvt w=3.6 l=0.15 ad=1.04 as=1.04 pd=7.78 ps=7.78" in flat
     assert "xxcopy_xamp_x2_xp ref xcopy_rin vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14.4 l=0.35" in flat
     assert "cxcopy_xamp_c_wire ref vss 10f" in flat
-    assert len([line for line in flat if NFET in line or PFET in line]) == 9
+    assert len([line for line in flat if NFET in line or PFET in line]) == 11
 
 
 def test_flatten_unknown_cell_fails(hierarchy):
@@ -62,9 +62,11 @@ def test_core_drains_opened(hierarchy):
     assert lines[0] == ".subckt top in nbias vdd vss out_drain out"
     assert moved == pytest.approx({NFET: 8.2, PFET: 28.8})
     assert "xxamp_x2_xp out_drain in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14.4 l=0.35" in lines
-    assert "xflip in in out_drain vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15" in lines
-    # Rf and the wire stay on the output net
+    assert "xflip vss in out_drain vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15" in lines
+    # Rf, the clamps and the wire stay on the output net
     assert "xrf in out vss sky130_fd_pr__res_high_po_1p41 l=5.74" in lines
+    assert "xclamp in in out vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15" in lines
+    assert "xclamp_flip out in in vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15" in lines
 
 
 def test_replica_drains_opened(hierarchy):

@@ -5,11 +5,17 @@
 * MOS terminal net and those nets' vectors in stress_vectors
 .include netlist.spice
 
+.param range=0
+
 * supply and bench references, ramped together in 10 us
 vdd     vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 iibtail vdd ib_tail dc 20u pwl(0 0 10u 20u)
 iibota  vdd ib_ota  dc 5u  pwl(0 0 10u 5u)
 iibbuf  vdd ib_buf  dc 20u pwl(0 0 10u 20u)
+
+* range select, from a logic output
+vrange  range_drive 0 dc {range*vdd} pwl(0 0 10u {range*vdd})
+rrange  range_drive lo 1k
 
 * photodiode: none through start-up, 0 to 50 uA from 40 us to 240 us, held
 * The ramp is 0.25 uA/us, so at the slowest crossover (14 kHz) the loop lags

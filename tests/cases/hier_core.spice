@@ -25,5 +25,8 @@ xamp  in out vdd vss amp
 xrf   in out vss sky130_fd_pr__res_high_po_1p41 l=5.74
 xcopy ref nbias vdd vss copy
 * source on the output net: counted as a drain
-xflip in in out vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+xflip vss in out vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+* diode-connected across the loop, like the input clamp: stays
+xclamp in in out vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
+xclamp_flip out in in vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
 .ends top

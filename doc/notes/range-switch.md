@@ -1,0 +1,35 @@
+# Second-range switch: bandwidth of the first range against the step's spread
+
+The first cut of the second range's switch was a transmission gate of an 8 um lvt NMOS and a
+32 um lvt PMOS, with the PMOS's n-well tied to `in` to remove its body effect, in series with four
+Rf units in parallel. Its step from the first range spread over 4 dB between the corners, from
+9.3 dB at slow to 13.4 dB at fast, against the project's 10.5 dB to 13.5 dB. A wider PMOS
+(96 um) with its well on `in` brought the spread to 0.65 dB, but cost the first range 30% of its
+bandwidth (1090 MHz to 762 MHz at tt).
+
+Cause: both ends of the switch rest at the trip point, 0.85 V at slow, where an lvt NMOS with
+1.62 V on its gate has almost no drive and the PMOS has about 0.2 V of overdrive. The switch's
+resistance then moves from about 140 Ohm at fast to 750 Ohm at slow (an ngspice operating point
+of each device at the trip point). A well tied to `in` puts the junction of the switch's other
+side between `in` and the branch node, which reaches tia_out through the units, so the off
+switch adds a feedback capacitance across Rf.
+
+Fix: the PMOS's well is on vdd, where its junctions go to an AC ground, and the branch has three
+units (533 Ohm) in place of four. The PMOS was then sized between the first range's bandwidth,
+which the off branch may reduce by 5%, and the step's spread. Each line below is the ac and step
+benches at slow (`signoff sim signoff/temvor.toml ac|step --corner C --schematic`), against the
+same chain without the branch (1026 MHz at slow). These runs had an 8 um clamp, where the final
+clamp is 12 um.
+
+| NMOS / PMOS (um) | first-range bandwidth at slow | step at slow, tt, fast (dB) |
+|---|---|---|
+| 16 / 128 | 933 MHz (-9.1%) | 11.67, 12.75, 12.98 |
+| 16 / 96 | 950 MHz (-7.4%) | 11.22, 12.57, 12.83 |
+| 24 / 80 | 966 MHz (-5.8%) | 11.32, 12.67, 12.92 |
+| 24 / 64 | 975 MHz (-5.0%) | 11.04, 12.57, 12.84 |
+| 4 / 96 | 976 MHz | 10.55, 12.11, 12.47 |
+
+The switch is 24 um and 64 um. Its step spreads 1.8 dB over the corners, more than the 1.5 dB
+that was planned, and stays within the project's 10.5 dB to 13.5 dB at every corner with at
+least 0.5 dB to spare. The first range's peaking at slow rises by 0.21 dB, within the 0.3 dB
+allowed.
