@@ -7,7 +7,7 @@ PDK_ROOT ?= /opt/pdk
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test deps pytest layout extracted signoff pending rails crossings stress plots long clean
+.PHONY: sim test deps pytest layout extracted signoff pending rails crossings stress plots long ir clean
 
 # whole chain, pulse bench at tt, on the drawn core
 sim: deps layout
@@ -82,6 +82,10 @@ long: deps layout
 	signoff sim signoff/temvor.toml model --corner tt
 	$(PYTHON) -m measure.long_run --bench build/signoff/temvor.sim.model/spec/model/tt \
 	  --deck benches/extra/long.sp --folder build/long
+
+# outside CI: worst drop on the drawn core's rails at the fingers, fast corner
+ir: deps layout
+	signoff sim benches/extra/extra.toml ir --corner fast
 
 clean:
 	rm -rf build
