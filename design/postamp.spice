@@ -8,10 +8,11 @@
 * input pair
 * ============================================================================
 
-* The pair shares the core's NMOS device, so the tail node only sits 0.16 V
-* above vss at slow. The pair is kept wide to run near weak inversion.
-xm_p pa_p tia_out tail vss sky130_fd_pr__nfet_01v8_lvt w=72  l=0.18 ad=20.88 as=20.88 pd=144.58 ps=144.58   $ gm/Id 22 at slow, 57 fF on tia_out
-xm_n pa_n ref     tail vss sky130_fd_pr__nfet_01v8_lvt w=72  l=0.18 ad=20.88 as=20.88 pd=144.58 ps=144.58   $ l=0.18 halves gds, gain holds at fast
+* The pair shares the core's NMOS device, so the tail node only sits 0.15 V
+* above vss at slow. The pair runs near weak inversion there, and its width
+* is a trade of that headroom against its linear range at the full scale.
+xm_p pa_p tia_out tail vss sky130_fd_pr__nfet_01v8_lvt w=45  l=0.18 ad=13.05 as=13.05 pd=90.58  ps=90.58    $ 40 uA at slow compresses 8.9%, 66 fF on tia_out
+xm_n pa_n ref     tail vss sky130_fd_pr__nfet_01v8_lvt w=45  l=0.18 ad=13.05 as=13.05 pd=90.58  ps=90.58    $ l=0.18 halves gds, gain holds at fast
 
 * ============================================================================
 * loads
