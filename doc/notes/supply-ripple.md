@@ -36,3 +36,19 @@ The ripple row is still missed at slow and fast. With an ideal 0.5 pF in place o
 MIM capacitor the same bench reads 12.6 nA per mV at slow and 14.1 nA per mV at fast, so the
 remainder is the MIM's process spread against the photodiode's fixed capacitance, which no
 on-chip element tracks. The row stands in `signoff/pending` with its best figure.
+
+## Extracted capacitance of the replica's input
+
+The extraction adds wiring capacitance to the replica's input that the core's input does not
+carry: 86.8 fF on the replica's input against 57.7 fF on `in` on the core drawn with the second
+range (`signoff extract signoff/core.toml core`, capacitances summed from
+`build/extracted/core.spice`). The replica's input therefore carries about 29 fF more than the
+photodiode side, which the schematic does not see. On that layout the row reads 11.3, 40.7 and
+36.1 nA per mV at tt, slow and fast (`signoff run signoff/temvor.toml`, extracted, worst of 0 and
+50 uA).
+
+The replica's MIM was trimmed once by that difference, from 15.7 um to 15.25 um a side (about
+30 fF less). The same bench then read 18.8, 24.6 and 51.3 nA per mV at tt, slow and fast
+(`signoff sim signoff/temvor.toml ripple --corner C`), so the worst figure rose from 40.7 to
+51.3. The trim moves the balance between slow and fast rather than the spread that sets the miss,
+and the MIM stays at 15.7 um.

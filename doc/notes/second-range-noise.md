@@ -1,0 +1,28 @@
+# Second range's noise above its limit at fast
+
+The second range's input noise reads 346 nA and 348 nA at fast (0 and 50 uA), 256 nA at tt and
+188 nA at slow, against the project's 300 nA (`signoff run signoff/temvor.toml` on commit
+8bbcdb7, extracted). The first range reads 132 nA at worst.
+
+Cause: the input-referred density is flat at about 23 pA per root Hz from 10 MHz to 200 MHz at
+fast, three times the first range's 7.7 pA. The feedback resistance is about 390 Ohm there, in
+the core and again in the replica. The attempts below were run with the noise deck at fast, 50 uA,
+second range, on the schematic with each change in a scratch copy of `design/`, against 342 nA
+for the design as it stands.
+
+| change | noise (nA rms) |
+|---|---|
+| every Rf and Rf_lo unit noiseless | 297 |
+| pair at 72 um a side, as before the full-scale change | 330 |
+| 30 uA into ib_tail | 318 |
+| 40 uA into ib_tail | 305 |
+| 40 uA into ib_buf | 339 |
+| switch without its NMOS | 306 |
+| switch without its PMOS | 326 |
+| replica's sinks as ideal sources | 337 |
+
+The resistors alone give about 173 nA, and the switch's two devices most of the rest, more
+than their on-resistance would give as resistors. The post-amplifier and the followers count
+for little, and so do the replica's sinks. A higher Rf_lo would lower the noise but also the
+step, which reads 10.68 dB at slow against the project's 10.5 dB, so the two rows pull the branch
+in opposite directions. The row stands in `signoff/pending` with its best figure.
