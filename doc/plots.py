@@ -59,9 +59,10 @@ STYLE = {
 # ----------------------------------------------------------------------------
 
 def read_curves(runs):
-    curves = {"zt": {}, "noise": {}, "loop": {}}
+    curves = {"zt": {}, "zt_lo": {}, "noise": {}, "loop": {}}
     for corner in CORNERS:
         curves["zt"][corner] = transimpedance(run_folder(runs["ac"], "ac", corner, "0"))
+        curves["zt_lo"][corner] = transimpedance(run_folder(runs["ac"], "ac", corner, "0", "1"))
         curves["noise"][corner] = noise_density(run_folder(runs["noise"], "noise", corner, "0"))
 
     # The pulse row is judged at tt with the deck's own iavg, so its run has no iavg in its name
@@ -136,12 +137,15 @@ def save(figure, out, name, source):
     return path
 
 
-def plot_corners(curves, out, source, name, ylabel, logarithmic, legend):
-    """One curve a corner against frequency."""
+def plot_corners(curves, out, source, name, ylabel, logarithmic, legend, second=None):
+    """One curve a corner against frequency, and the second range's dashed in the same colour."""
     figure, axes = plt.subplots(figsize=(WIDTH, HEIGHT), layout="constrained")
     draw = axes.loglog if logarithmic else axes.semilogx
-    for corner, (freq, values) in curves.items():
-        draw(freq, values, label=corner)
+    for index, (corner, (freq, values)) in enumerate(curves.items()):
+        draw(freq, values, color=f"C{index}", label=corner)
+        if second is not None:
+            freq, values = second[corner]
+            draw(freq, values, color=f"C{index}", linestyle="--", label=f"{corner}, second range")
     axes.set_xlabel("Frequency (Hz)")
     axes.set_ylabel(ylabel)
     axes.legend(loc=legend)
@@ -224,7 +228,7 @@ def main(argv=None):
         written = [
             plot_layout(args.gds, out),
             plot_corners(curves["zt"], out, label(runs["ac"]), "transimpedance.png",
-                         "Transimpedance (dBOhm)", False, "lower center"),
+                         "Transimpedance (dBOhm)", False, "lower left", curves["zt_lo"]),
             plot_corners(curves["noise"], out, label(runs["noise"]), "noise.png",
                          "Input noise current (pA/\u221aHz)", True, "upper right"),
             plot_pulse(curves["pulse"], out, label(runs["pulse"])),

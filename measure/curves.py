@@ -17,9 +17,12 @@ LOOP_VECTORS = ["v1", "i1", "v2", "i2"]
 # Run folders
 # ----------------------------------------------------------------------------
 
-def run_folder(spec, bench, corner, iavg=None):
-    """Folder of one run, BENCH/CORNER or BENCH/CORNER_iavg_X under spec."""
+def run_folder(spec, bench, corner, iavg=None, selected=None):
+    """Folder of one run, BENCH/CORNER or BENCH/CORNER_iavg_X under spec, with
+    _range_N behind it for a run in the named gain range."""
     name = corner if iavg is None else f"{corner}_iavg_{iavg}"
+    if selected is not None:
+        name += f"_range_{selected}"
     folder = Path(spec) / bench / name
     if not folder.is_dir():
         raise MeasureError(f"{folder}: run folder not found")
