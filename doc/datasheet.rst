@@ -6,8 +6,9 @@ Temvor: photodiode transimpedance front end for time-of-flight sensing
 =============
 
 Temvor converts the current of a 0.5 pF photodiode into a differential voltage for a
-converter with 1 pF inputs. It gives 69 dBOhm to 75 dBOhm of transimpedance over more than
-900 MHz with 86 nA to 130 nA of input noise, from a 1.62 V to 1.98 V supply, on SKY130.
+converter with 1 pF inputs. In its first gain range it gives 68 dBOhm to 74 dBOhm of
+transimpedance over more than 790 MHz with 86 nA to 132 nA of input noise, and in its second
+range 55 dBOhm to 63 dBOhm over more than 1.1 GHz, from a 1.62 V to 1.98 V supply, on SKY130.
 
 The input stage is a self-biased current-reuse inverter held at its trip point by a res_high_po
 feedback resistor, so the NMOS and PMOS transconductances add for one bias current. A full-size
@@ -15,23 +16,29 @@ replica of the input stage sets the reference level, an nfet_01v8_lvt differenti
 signal differential, and two NMOS source followers drive the converter inputs. A DC-restoration
 loop senses the outputs and sinks the average photocurrent at the input, so the outputs stay
 balanced from 0 uA to 50 uA of average photocurrent and every offset is removed below a few
-tens of kHz.
+tens of kHz. A switched branch in parallel with the feedback resistor selects the second range,
+and a clamp across it holds the input's gate oxides within their rating for returns of up to
+5 mA.
 
 .. code-block:: text
 
-                vdd                                                       vdd
-                 |                                                         |
-    in --+--[tia_core]--- tia_out --+                             +--[out_buffer]-- outp -- 1 pF
-         |     Rf                   +--[postamp]-- pa_p ----------+
-    0.5 pF  [tia_replica]--- ref ---+   lvt pair   pa_n ----------+--[out_buffer]-- outn -- 1 pF
-    + Iph    full copy, 0.5 pF                                    |        |
-         |   10 uA fixed sink                                     |        |
-         +----<---- sink ----[restore: two-stage Miller OTA]--<---+--------+
+                vdd                                                        vdd
+                 |                                                          |
+    in --+--[tia_core]--- tia_out --+                              +--[out_buffer]-- outp -- 1 pF
+         |  Rf || (sw + Rf_lo)      +--[postamp]-- pa_p -----------+
+    0.5 pF  clamp in to tia_out     |   lvt pair   pa_n -----------+--[out_buffer]-- outn -- 1 pF
+    + Iph   [tia_replica]--- ref ---+                              |        |
+         |   full copy, 0.5 pF,                                    |        |
+         |   10 or 40 uA sink       lo (1: second range)           |        |
+         +----<---- sink ----[restore: two-stage Miller OTA]--<----+--------+
 
 A photocurrent into ``in`` pulls ``tia_out`` down, and ``outp`` then rises above ``outn``. The
 replica carries a fixed 10 uA sink, so the loop's own sink carries about 10 uA with no
-photocurrent and can also give back up to that current. The TIA core, the replica and the
-post-amplifier form the drawn cell ``core``. The restoration loop and the followers are
+photocurrent and can also give back up to that current. With ``lo`` high, a transmission gate
+joins three Rf units (533 Ohm) in parallel with Rf, in the core and the replica alike, and the
+replica's sink rises to 40 uA, so the standing current keeps the same multiple of the
+input-referred mismatch. The TIA core, the replica, the post-amplifier and the range inverter
+form the drawn cell ``core``. The restoration loop and the followers are
 schematic blocks.
 
 2 Pin description
@@ -50,7 +57,13 @@ vss         supply      ground
 ib_tail     bias input  20 uA for the post-amplifier tail
 ib_ota      bias input  5 uA for the restoration OTA and the replica's fixed sink
 ib_buf      bias input  20 uA for the two followers
+lo          input       range select, a CMOS level from vss to vdd: low for the first
+                        range, high for the second
 =========== =========== ==========================================================
+
+``lo`` drives the gates of both range switches through a local inverter and must be held at a
+rail. It may change only where a settling of the restoration loop is acceptable, because the
+loop's sink steps by 30 uA at a change.
 
 3 Operating conditions
 ======================
@@ -77,33 +90,43 @@ locked row was met there, and the supply sensitivity row was missed as at slow a
 
 The next table gives each figure at the typical corner with no photocurrent, and its least and
 greatest value over the three corners and the photocurrents 0 uA and 50 uA (the offset also at
-25 uA). Every figure is from ``signoff run signoff/temvor.toml`` as ``.ci/run`` runs it on commit
-7c17acf, with the core extracted (capacitance only) and the restoration loop and followers
-simulated from their schematics. The source column says where each figure comes from: E for the extracted core in the
-chain, M for the Verilog-A model against that chain.
+25 uA), in each range. Every figure is from ``signoff run signoff/temvor.toml`` on commit
+8bbcdb7, with the core extracted (capacitance only) and the restoration loop and followers
+simulated from their schematics. The source column says where each figure comes from: E for the
+extracted core in the chain, M for the Verilog-A model against that chain. The second range's
+column gives min / typ / max.
 
 .. csv-table::
-   :header: "Parameter", "Conditions", "Limit", "Min", "Typ", "Max", "Unit", "Row", "Source"
-   :widths: 30, 22, 8, 7, 7, 7, 7, 12, 6
+   :header: "Parameter", "Conditions", "Limit", "Min", "Typ", "Max", "Second range", "Unit", "Row", "Source"
+   :widths: 24, 18, 10, 6, 6, 6, 16, 6, 14, 5
 
-   "Differential transimpedance", "1 MHz", ">= 66", 68.9, 72.3, 74.8, "dBOhm", "zt", "E"
-   "-3 dB bandwidth", "", ">= 200", 945, 1069, 1069, "MHz", "bw", "E"
-   "Peaking above the midband", "whole sweep", "<= 2", 0.07, 0.08, 0.34, "dB", "peaking", "E"
-   "Input noise current", "1 kHz to 200 MHz", "<= 200", 85.6, 96.3, 130.1, "nA rms", "noise", "E"
-   "Restoration loop phase margin", "", ">= 55", 87.4, 88.6, 89.0, "deg", "loop_pm", "E"
-   "Output offset", "after the loop", "+-15", -0.35, -0.34, -0.31, "mV", "offset", "E"
-   "Offset yield", "200 mismatch runs, slow", ">= 0.98", 1.00, "", "", "", "offset_mismatch", "E"
-   "Supply current", "idle, tt only", "<= 8", "", 5.50, "", "mA", "supply", "E"
-   "Pulse amplitude against AC", "10 uA, 20 ns, tt only", "<= 10", "", 1.34, "", "%", "function_tt", "E"
-   "Pulse train after a supply ramp", "10 uA, 20 ns", "<= 10", 0.77, 1.30, 2.54, "%", "function", "E"
-   "Start-up", "supply ramp to 15 mV", "<= 200", 0, 14.5, 28.0, "us", "startup", "E"
-   "Core shunt loop phase margin", "", ">= 45", 62.3, 69.9, 78.4, "deg", "core_pm", "E"
-   "Replica shunt loop phase margin", "", ">= 45", 65.4, 72.2, 79.7, "deg", "replica_pm", "E"
-   "Model against chain", "midband transimpedance", "<= 0.5", 0.005, 0.011, 0.018, "dB", "model_zt", "M"
+   "Differential transimpedance", "1 MHz", ">= 66; >= 54", 68.25, 71.62, 73.95, "55.39 / 59.10 / 63.22", "dBOhm", "zt, zt_lo", "E"
+   "Step between the ranges", "same part", "10.5 to 13.5", "", "", "", "10.68 / 12.52 / 12.90", "dB", "range_step", "E"
+   "-3 dB bandwidth", "", ">= 200", 793.6, 886.2, 886.2, "1142 / 1258 / 1258", "MHz", "bw, bw_lo", "E"
+   "Peaking above the midband", "whole sweep", "<= 2", 0.07, 0.07, 0.11, "0.03 / 0.03 / 0.04", "dB", "peaking, peaking_lo", "E"
+   "Input noise current", "1 kHz to 200 MHz", "<= 200; <= 300", 86.2, 97.2, 131.7, "188.2 / 255.8 / 348.2", "nA rms", "noise, noise_lo", "E"
+   "Restoration loop phase margin", "", ">= 55", 87.6, 88.7, 89.0, "89.3 / 89.6 / 89.7", "deg", "loop_pm, loop_pm_lo", "E"
+   "Output offset", "after the loop", "+-15", -0.35, -0.34, -0.31, "-0.34 / -0.33 / -0.30", "mV", "offset, offset_lo", "E"
+   "Offset yield", "200 mismatch runs, slow", ">= 0.98", 1.00, "", "", "1.00", "", "offset_mismatch(_lo)", "E"
+   "Supply current", "idle, tt only", "<= 8", "", 5.50, "", "", "mA", "supply", "E"
+   "Pulse amplitude against AC", "10 uA, 20 ns", "<= 10", "", 1.20, "", "0.19 / 0.29 / 0.36", "%", "function_tt, function_lo", "E"
+   "Full-scale pulse against AC", "40 uA; 150 uA", "<= 10", 3.21, 5.46, 8.66, "2.06 / 3.68 / 8.79", "%", "pulse_full(_lo)", "E"
+   "Pulse train after a supply ramp", "10 uA, 20 ns", "<= 10", 0.69, 1.14, 2.32, "", "%", "function", "E"
+   "Start-up", "supply ramp to 15 mV", "<= 200", 0, 14.3, 28.6, "", "us", "startup", "E"
+   "Core shunt loop phase margin", "", ">= 45", 67.8, 76.5, 84.9, "72.1 / 79.1 / 84.9", "deg", "core_pm(_lo)", "E"
+   "Replica shunt loop phase margin", "", ">= 45", 70.4, 78.6, 86.5, "73.8 / 80.2 / 85.7", "deg", "replica_pm(_lo)", "E"
+   "Model against chain", "midband transimpedance", "<= 0.5", 0.004, 0.010, 0.017, "no model yet", "dB", "model_zt", "M"
+
+The second range's noise exceeds its 300 nA at fast (346 nA and 348 nA at 0 uA and 50 uA), and
+stands in the open list with that figure. Its input-referred density is flat at about 23 pA per
+root Hz above 10 MHz, set by the 390 Ohm feedback of the core and the replica and by the switch's
+devices (``doc/notes/second-range-noise.md``). The step between the ranges spreads 2.2 dB over
+the corners, because the switch's resistance at the trip point grows about five times from fast
+to slow (``doc/notes/range-switch.md``).
 
 The offset is the systematic one. Over the 200 seeded mismatch runs at slow the offset has a
-sigma of 1.74 mV and reaches 6.35 mV at most, at 0 uA and 50 uA alike, with a separate draw for
-every drawn finger. These are the values for the model's ``offset`` and ``offset_sigma``.
+sigma of 1.73 mV and reaches 4.73 mV at most, in either range, with a separate draw for every
+drawn finger. The first range's values are those of the model's ``offset`` and ``offset_sigma``.
 
 The project adds the rows in the next table to the specification's.
 
@@ -112,24 +135,49 @@ The project adds the rows in the next table to the specification's.
    :widths: 30, 22, 8, 7, 7, 7, 7, 12, 6
 
    "Start-up with input offset", "-6 uA", "<= 200", 0, 0, 0, "us", "startup_offset", "E"
+   "Pulse train with input offset", "-6 uA, 10 uA pulses", "<= 10", 0.50, "", 1.49, "%", "function_offset", "E"
    "Loop bench imbalance", "before any balancing", "<= 15", 0.31, 0.34, 0.35, "mV", "loop_balance", "E"
-   "Input-referred supply sensitivity", "1 kHz to 200 MHz", "<= 20", 9.8, 9.8, 38.4, "nA/mV", "ripple", "E"
+   "Input-referred supply sensitivity", "1 kHz to 200 MHz", "<= 20", 11.3, 11.3, 40.7, "nA/mV", "ripple", "E"
+   "Highest oxide voltage on in", "5 mA, 20 ns, both ranges", "<= 1.95", 1.56, 1.65, 1.69, "V", "overload_gate", "E"
+   "Recovery after a return", "to 15 mV, both ranges", "<= 20", 0.58, 1.37, 1.71, "ns", "overload_recovery", "E"
 
 The supply sensitivity is missed at slow and fast after three recorded attempts. The replica's
 MIM input capacitor spreads with the process while the photodiode's 0.5 pF does not, so ``ref``
 stops following the supply gain of ``tia_out`` near 200 MHz. A supply with 5 mV of ripple then
-adds up to 190 nA of input-referred current at those corners, so the supply ripple must stay
+adds up to 200 nA of input-referred current at those corners, so the supply ripple must stay
 under about 2.5 mV in that band to stay under the 100 nA noise floor.
+
+4.1 Absolute maximum ratings
+----------------------------
+
+The next table gives the ratings that the overload bench covers. Beyond them the clamp no longer
+holds the input's gate oxides within the kit's 1.95 V rating.
+
+=========================== ================= ==========================================
+Parameter                   Rating            Condition
+=========================== ================= ==========================================
+Photocurrent pulse into in  5 mA, 20 ns       either range, every corner
+=========================== ================= ==========================================
+
+The clamp is a diode-connected lvt NMOS from ``in`` to ``tia_out``. It stays off through the
+second range's 150 uA full scale, and during a strong return it holds ``in`` within one gate
+voltage of ``tia_out``, which the inverter pulls to vss. The outputs are back within 15 mV of
+their level 1.7 ns after a 5 mA return ends, at worst, and the highest oxide voltage on ``in`` is
+1.69 V (overload_gate and overload_recovery in section 4). Pulses of 0.5 mA, 1 mA, 2 mA and 5 mA
+were run. The highest voltage at ``in`` is 1.83 V at ss, 1.98 V and 85 C with high passives, a
+crossing of the ranges outside the sign-off corners (``signoff sim`` of the overload bench on the
+schematic with a 16 um clamp).
 
 5 Typical performance curves
 ============================
 
 The curves are made by ``make plots`` (``doc/plots.py``) from the run folders of the sign-off run
-named in section 4.
+named in section 4. The noise, pulse and loop curves are those of the first range.
 
 .. figure:: plots/transimpedance.png
 
-   Transimpedance against frequency at the three corners, 0 uA (extracted core).
+   Transimpedance against frequency at the three corners, 0 uA, in the first range (solid) and
+   the second (dashed) (extracted core).
 
 .. figure:: plots/noise.png
 
@@ -180,33 +228,32 @@ that balances its outputs. The follower block drives the followers at the core's
 and the restore block sweeps the sink's current against its gate through a DC-only servo. A
 slow photocurrent ramp on the core block gives the pair's compression. The fitted card is
 written to the run folder as ``model.spice``. The next table compares the model
-with the whole chain in the same ac deck, from the run named in section 4, as model / chain. The
+with the whole chain in the same ac deck, in the first range, from the run named in section 4, as
+model / chain. The
 error is that of the signed midband transimpedance, which reads at least 9.5 dB when the two
 signs differ. The noise is integrated from 1 kHz to 200 MHz, and the deck's sweep is coarser than
-the ac bench's, so the chain's bandwidth reads a few MHz below section 4.
+the ac bench's, so the chain's bandwidth can read a few MHz off section 4.
 
 .. csv-table::
    :header: "Corner", "Iavg (uA)", "Zt (dBOhm)", "Error (dB)", "Bandwidth (MHz)", "Peaking (dB)", "High-pass (kHz)", "Noise (nA rms)"
    :widths: 8, 8, 16, 10, 14, 12, 14, 14
 
-   "tt", 0, "72.34 / 72.35", 0.008, "1045 / 1066", "0.08 / 0.08", "20.6 / 20.5", "98.1 / 96.6"
-   "tt", 50, "72.39 / 72.40", 0.011, "1039 / 1064", "0.11 / 0.11", "32.2 / 31.7", "111.7 / 108.2"
-   "slow", 0, "74.72 / 74.73", 0.014, "935 / 946", "0.08 / 0.33", "27.0 / 26.8", "89.0 / 85.9"
-   "slow", 50, "74.77 / 74.79", 0.018, "930 / 942", "0.11 / 0.11", "40.1 / 39.5", "99.0 / 94.5"
-   "fast", 0, "68.90 / 68.90", 0.004, "989 / 1028", "0.06 / 0.07", "13.9 / 13.9", "115.6 / 115.7"
-   "fast", 50, "68.94 / 68.94", 0.005, "982 / 1026", "0.10 / 0.10", "23.3 / 23.0", "133.6 / 130.9"
+   "tt", 0, "71.61 / 71.62", 0.007, "844 / 886", "0.07 / 0.07", "19.0 / 18.9", "98.8 / 97.5"
+   "tt", 50, "71.66 / 71.67", 0.010, "839 / 878", "0.10 / 0.11", "29.6 / 29.2", "112.3 / 109.0"
+   "slow", 0, "73.88 / 73.89", 0.013, "773 / 799", "0.08 / 0.08", "24.6 / 24.4", "88.7 / 86.5"
+   "slow", 50, "73.93 / 73.95", 0.017, "769 / 794", "0.11 / 0.11", "36.5 / 35.9", "98.7 / 95.1"
+   "fast", 0, "68.25 / 68.25", 0.003, "802 / 845", "0.06 / 0.07", "12.9 / 12.9", "117.1 / 117.5"
+   "fast", 50, "68.28 / 68.29", 0.004, "797 / 836", "0.09 / 0.10", "21.6 / 21.4", "134.9 / 132.5"
 
-The midband transimpedance follows the chain within 0.02 dB, and the high-pass corner and the
-bandwidth within 5 %. At slow and 0 uA the chain rises 0.33 dB near 500 MHz, which the fitted
-pole pairs flatten, so the model's peaking there is that of its loop (0.08 dB near 350 kHz). The
-model's noise reads up to 5 % above the chain's, because its sink and OTA noise are fitted as
-white and flicker parts. The planted fault of the model bench
-(the second follower biased from ``ib_tail``) leaves every block as it is, and in the same run
-it moves the chain 1.36 dB, 1.58 dB and 2.07 dB away from the model at slow, tt and fast (worst of
+The midband transimpedance follows the chain within 0.02 dB in the first range, the high-pass
+corner within 2% and the bandwidth within 5.1%. The model's noise reads up to 4% above the
+chain's, because its sink and OTA noise are fitted as white and flicker parts. The model has no
+second range yet. The planted fault of the model bench (the second follower biased from
+``ib_tail``) leaves every block as it is, and in the sign-off run of commit 7c17acf it moved the chain 1.36 dB, 1.58 dB and 2.07 dB away from the model at slow, tt and fast (worst of
 0 uA and 50 uA), so ``model_zt`` fails at every corner.
 
 On a seeded train of 10,000 pulses of 1 uA to 50 uA on an average photocurrent swept from 0 uA
-to 50 uA (``make long``, tt, commit 1f9856e), the model reads pulses below 10 uA within 2.1 % of
+to 50 uA (``make long``, tt, commit 1f9856e, before the second range and the narrower pair), the model reads pulses below 10 uA within 2.1 % of
 its midband transimpedance and compresses 40 uA to 50 uA pulses by 5.6 % to 8.6 %, as the
 transistors' pair does. On the first 20 us of that train it reads every pulse within 0.41 % of the
 transistor chain and runs 40 times faster (one run each). ``doc/notes/model-long-runs.md`` gives
@@ -217,7 +264,8 @@ the figures.
 
 The aging studies cited in section 9 rank stress by the RMS of the total drain-source and
 gate-source voltages, and find that the NMOS of a current-reuse stage degrades most. The table
-below comes from ``make stress`` on commit 64c5d7d, which takes every device of the chain through
+below comes from ``make stress`` on commit 64c5d7d, before the second range, the clamp and the
+narrower pair were added, which takes every device of the chain through
 a supply ramp, the photocurrent range and a pulse train at each corner. Junctions are not in the
 table. They see up to the supply itself, as the followers' drains do over their bodies at vss.
 
@@ -226,34 +274,49 @@ table. They see up to the supply itself, as the followers' drains do over their 
 8 Layout and area
 =================
 
-The drawn core is 50.2 um by 52.74 um, 2647.5 um2, with zero DRC errors in Magic and KLayout and
-an LVS match (``signoff run signoff/core.toml`` on commit 7c17acf, SIGNOFF PASS). It holds one
+The drawn core is 64.2 um by 52.7 um, 3385.6 um2, with zero DRC errors in Magic and KLayout and
+an LVS match (``signoff run signoff/core.toml`` on commit 5a1c5b0, SIGNOFF PASS). It holds one
 row of eight inverter fingers in the order dummy, C R R C R C C R, dummy (C the core, R the
-replica, on one centroid), eight interleaved Rf units of the core and the replica, the replica's
-0.5 pF MIM and fixed sink, and the post-amplifier pair as a cross-coupled quad with interleaved
-loads.
+replica, on one centroid), one row of seventeen res_high_po units holding Rf and Rf_lo of the
+core and of the replica on one centroid with dummies, the two range switches side by side in one
+orientation, the two clamps beside the input, the replica's 0.5 pF MIM with its fixed and
+switched sinks in one row, the range inverter, and the post-amplifier pair as a cross-coupled
+quad with interleaved loads.
+
+The supply rails are sized for the fast corner, where the core and the replica draw about 5.9 mA,
+at two thirds of the kit's average-current limits at 90 C. The finger row's rails are fed from
+both ends and reach metal3 stripes that carry vdd and vss to the pins, and each width in
+``layout/core.tcl`` carries its current beside it. ``make ir`` extracts the core with its wiring
+resistance and solves its operating point at fast. On commit efbff93 it reads a worst drop of
+20.3 mV from the vdd pin to a PMOS finger's source and 31.4 mV from an NMOS finger's source to
+the vss pin, against a goal of 10 mV. Most of it lies in each finger's own source contacts:
+Magic extracts 585 Ohm for each contact to p diffusion, so a PMOS finger's source column of about
+twenty contacts has 30 Ohm and drops about 20 mV at 0.7 mA, and the NMOS column drops more. Wider
+rails do not change it. The core and the replica see the same rails, so the drop moves their
+trip points alike.
 
 .. figure:: plots/layout.png
 
    The drawn core (``layout/core.tcl``).
 
 The restoration loop and the followers are not drawn yet. The whole IP is estimated at about
-11,200 um2 in the next table. The estimate scales each undrawn block's device footprint,
+12,000 um2 in the next table. The estimate scales each undrawn block's device footprint,
 W (L + 1 um) summed over its devices, by 2.07, the ratio of the drawn core's area to its own
-footprint, and adds the Miller capacitors' 5000 um2 of MIM with a fifth more for spacing.
+footprint before the second range was added, and adds the Miller capacitors' 5000 um2 of MIM
+with a fifth more for spacing.
 
 =================== ================= ============
 Block               Basis             Area (um2)
 =================== ================= ============
-core                drawn             2,650
+core                drawn             3,390
 restore, devices    528 um2 x 2.07    1,090
 restore, MIM        5,000 um2 x 1.2   6,000
 followers           716 um2 x 2.07    1,480
-whole IP            estimate          11,200
+whole IP            estimate          11,960
 =================== ================= ============
 
 The MIM sits between metal 3 and metal 4 and can be placed over the OTA's devices, which would
-bring the whole IP to about 8,100 um2.
+bring the whole IP to about 8,800 um2.
 
 9 Changes from the RF original
 ==============================

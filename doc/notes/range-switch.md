@@ -33,3 +33,13 @@ The switch is 24 um and 64 um. Its step spreads 1.8 dB over the corners, more th
 that was planned, and stays within the project's 10.5 dB to 13.5 dB at every corner with at
 least 0.5 dB to spare. The first range's peaking at slow rises by 0.21 dB, within the 0.3 dB
 allowed.
+
+On the drawn core the branch costs more. The first range's bandwidth at slow is 794 MHz
+(`signoff run signoff/temvor.toml` on commit 8bbcdb7, extracted) against 945 MHz on the core
+drawn without the second range, with the 16 um clamp and the narrower pair of
+`doc/notes/pulse-full-scale.md` also in. The extraction gives 18.5 fF between `in` and the
+branch node and 10.2 fF between `in` and tia_out (5.1 fF before), and 53 fF of wiring on tia_out
+(33 fF before). The branch node reaches tia_out through the three units, so its coupling to `in`
+acts as feedback capacitance across Rf. The interleaved source and drain columns of the two
+switches and the routing of `in` over the resistor array carry most of it. The step reads
+10.68 dB at slow, 12.52 dB at tt and 12.90 dB at fast, a spread of 2.2 dB.
