@@ -40,6 +40,7 @@ drawn without the second range, with the 16 um clamp and the narrower pair of
 `doc/notes/pulse-full-scale.md` also in. The extraction gives 18.5 fF between `in` and the
 branch node and 10.2 fF between `in` and tia_out (5.1 fF before), and 53 fF of wiring on tia_out
 (33 fF before). The branch node reaches tia_out through the three units, so its coupling to `in`
-acts as feedback capacitance across Rf. The interleaved source and drain columns of the two
-switches and the routing of `in` over the resistor array carry most of it. The step reads
+acts as feedback capacitance across Rf. The two nets run side by side in the switch's
+interleaved source and drain columns, and `in` crosses the resistor array on metal4; how the
+18.5 fF divides between them was not extracted. The step reads
 10.68 dB at slow, 12.52 dB at tt and 12.90 dB at fast, a spread of 2.2 dB.
