@@ -119,8 +119,9 @@ column gives min / typ / max.
 
 The second range's noise exceeds its 300 nA at fast (346 nA and 348 nA at 0 uA and 50 uA), and
 stands in the open list with that figure. Its input-referred density is flat at about 23 pA per
-root Hz above 10 MHz, set by the 390 Ohm feedback of the core and the replica and by the switch's
-devices (``doc/notes/second-range-noise.md``). The step between the ranges spreads 2.2 dB over
+root Hz above 10 MHz, set by the post-amplifier pair's noise, referred through the core's lower
+transimpedance, and by the 390 Ohm feedback of the core and the replica
+(``doc/notes/second-range-noise.md``). The step between the ranges spreads 2.2 dB over
 the corners, because the switch's resistance at the trip point grows about five times from fast
 to slow (``doc/notes/range-switch.md``).
 

@@ -72,7 +72,8 @@ The core's own rows are from `signoff run signoff/core.toml` on commit 5a1c5b0.
 Three rows are missed and stand in `signoff/pending` with their best figures. The ripple row
 (input-referred supply sensitivity) is missed at slow and fast after three recorded attempts and
 one trim (`doc/notes/supply-ripple.md`). The second range's noise is missed at fast
-(`doc/notes/second-range-noise.md`), where its 390 Ohm feedback and its switch set the floor.
+(`doc/notes/second-range-noise.md`), where the post-amplifier pair's noise, referred through the
+core's lower transimpedance, and the 390 Ohm feedback set the floor.
 The stretch noise row is printed and gates nothing. The open list also holds the parts of the
 specification's later step that are not built yet: the model's second range (model_zt_lo), the
 gain-select logic with its bench, reset test, flow and fault, and the range bench that runs the

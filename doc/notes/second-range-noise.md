@@ -5,10 +5,13 @@ The second range's input noise reads 346 nA and 348 nA at fast (0 and 50 uA), 25
 8bbcdb7, extracted). The first range reads 132 nA at worst.
 
 Cause: the input-referred density is flat at about 23 pA per root Hz from 10 MHz to 200 MHz at
-fast, three times the first range's 7.7 pA. The feedback resistance is about 390 Ohm there, in
-the core and again in the replica. The attempts below were run with the noise deck at fast, 50 uA,
-second range, on the schematic with each change in a scratch copy of `design/`, against 342 nA
-for the design as it stands.
+fast, three times the first range's 7.7 pA. Two parts set it. The feedback is about 390 Ohm, in
+the core and again in the replica, which gives about 10 pA. The post-amplifier pair's own noise,
+about 3 nV per root Hz at its input, is referred to the photodiode through the core's
+transimpedance, which the second range lowers from about 980 Ohm to 230 Ohm at fast, so it gives
+about 13 pA where the first range gets 3 pA. The attempts below were run with the noise deck at
+fast, 50 uA, second range, on the schematic with each change in a scratch copy of `design/`,
+against 342 nA for the design as it stands.
 
 | change | noise (nA rms) |
 |---|---|
@@ -17,12 +20,12 @@ for the design as it stands.
 | 30 uA into ib_tail | 318 |
 | 40 uA into ib_tail | 305 |
 | 40 uA into ib_buf | 339 |
-| switch without its NMOS | 306 |
-| switch without its PMOS | 326 |
+| switch as an ideal 70 Ohm resistor, noiseless | 331 |
+| switch as an ideal 70 Ohm resistor, with its thermal noise | 336 |
 | replica's sinks as ideal sources | 337 |
 
-The resistors alone give about 173 nA, and the switch's two devices most of the rest, more
-than their on-resistance would give as resistors. The post-amplifier and the followers count
-for little, and so do the replica's sinks. A higher Rf_lo would lower the noise but also the
-step, which reads 10.68 dB at slow against the project's 10.5 dB, so the two rows pull the branch
-in opposite directions. The row stands in `signoff/pending` with its best figure.
+The switch, the followers and the replica's sinks count for little. Twice the pair's tail
+current comes closest, and it would cost the tail mirror its headroom at slow and the followers
+their input level. A higher Rf_lo would raise the core's transimpedance but lower the step,
+which reads 10.68 dB at slow against the project's 10.5 dB, so the two rows pull the branch in
+opposite directions. The row stands in `signoff/pending` with its best figure.
