@@ -55,7 +55,7 @@ rails: deps layout
 # outside CI: the core's benches at the crossings of the specification's ranges
 crossings: deps layout
 	@for corner in fast_hot_low slow_passives_low fast_passives_high slow_hot fast_cold_high; do \
-	  for bench in ac noise loop core_loop replica_loop offset train ripple; do \
+	  for bench in ac noise loop core_loop replica_loop offset train ripple step overload; do \
 	    signoff sim benches/extra/extra.toml $$bench --corner $$corner --samples 0; \
 	  done; \
 	done

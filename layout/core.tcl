@@ -639,7 +639,7 @@ proc draw_replica_input {} {
 
 # The replica's gate (left) and the core's (right) are the same drawing side
 # by side, with their wells abutted into one. Each is a PMOS of 10 x 6.4 um
-# over an NMOS of 6 x 4 um on the same 0.64 um column pitch. In is on the
+# over an NMOS of 8 x 4 um on the same 0.64 um column pitch. In is on the
 # even columns and the branch on the odd ones, which keeps the branch side's
 # junctions, the ones that load tia_out through the units, the smaller.
 proc draw_switches {} {
@@ -658,13 +658,13 @@ proc draw_switches {} {
         set ox [expr {0.265 + $index * $pitch}]
         draw::device sky130_fd_pr__pfet_01v8_lvt switch_pmos_$index $ox $pmos_y \
             w 6.4 l 0.35 nf 10 topc 0 botc 1 viagt 100
-        draw::device sky130_fd_pr__nfet_01v8_lvt switch_nmos_$index [expr {$ox + 1.28}] $nmos_y \
-            w 4 l 0.15 nf 6 topc 1 botc 0 viagb 100 min_effl 0.35 min_allc 0
+        draw::device sky130_fd_pr__nfet_01v8_lvt switch_nmos_$index [expr {$ox + 0.64}] $nmos_y \
+            w 4 l 0.15 nf 8 topc 1 botc 0 viagb 100 min_effl 0.35 min_allc 0
 
         # columns, in down to the low bar and the branch up to the high one
         for {set c 0} {$c <= 10} {incr c} {
             set x [expr {$ox + 0.57 + 0.64 * $c}]
-            set on_nmos [expr {$c >= 2 && $c <= 8}]
+            set on_nmos [expr {$c >= 1 && $c <= 9}]
             draw::via via1 [expr {$x - 0.13}] [expr {$pmos_y + 0.865}] [expr {$x + 0.13}] [expr {$pmos_y + 7.205}] y
             if {$on_nmos} {
                 draw::via via1 [expr {$x - 0.13}] [expr {$nmos_y + 0.505}] [expr {$x + 0.13}] [expr {$nmos_y + 4.445}] y
