@@ -7,7 +7,7 @@ Temvor: photodiode transimpedance front end for time-of-flight sensing
 
 Temvor converts the current of a 0.5 pF photodiode into a differential voltage for a
 converter with 1 pF inputs. In its first gain range it gives 68 dBOhm to 74 dBOhm of
-transimpedance over more than 790 MHz with 86 nA to 132 nA of input noise, and in its second
+transimpedance over more than 770 MHz with 86 nA to 132 nA of input noise, and in its second
 range 55 dBOhm to 63 dBOhm over more than 1.1 GHz, from a 1.62 V to 1.98 V supply, on SKY130.
 
 The input stage is a self-biased current-reuse inverter held at its trip point by a res_high_po
@@ -91,7 +91,7 @@ locked row was met there, and the supply sensitivity row was missed as at slow a
 The next table gives each figure at the typical corner with no photocurrent, and its least and
 greatest value over the three corners and the photocurrents 0 uA and 50 uA (the offset also at
 25 uA), in each range. Every figure is from ``signoff run signoff/temvor.toml`` on commit
-8bbcdb7, with the core extracted (capacitance only) and the restoration loop and followers
+29a4ab0, with the core extracted (capacitance only) and the restoration loop and followers
 simulated from their schematics. The source column says where each figure comes from: E for the
 extracted core in the chain, M for the Verilog-A model against that chain. The second range's
 column gives min / typ / max.
@@ -100,33 +100,33 @@ column gives min / typ / max.
    :header: "Parameter", "Conditions", "Limit", "Min", "Typ", "Max", "Second range", "Unit", "Row", "Source"
    :widths: 24, 18, 10, 6, 6, 6, 16, 6, 14, 5
 
-   "Differential transimpedance", "1 MHz", ">= 66; >= 54", 68.25, 71.62, 73.95, "55.39 / 59.10 / 63.22", "dBOhm", "zt, zt_lo", "E"
-   "Step between the ranges", "same part", "10.5 to 13.5", "", "", "", "10.68 / 12.52 / 12.90", "dB", "range_step", "E"
-   "-3 dB bandwidth", "", ">= 200", 793.6, 886.2, 886.2, "1142 / 1258 / 1258", "MHz", "bw, bw_lo", "E"
-   "Peaking above the midband", "whole sweep", "<= 2", 0.07, 0.07, 0.11, "0.03 / 0.03 / 0.04", "dB", "peaking, peaking_lo", "E"
-   "Input noise current", "1 kHz to 200 MHz", "<= 200; <= 300", 86.2, 97.2, 131.7, "188.2 / 255.8 / 348.2", "nA rms", "noise, noise_lo", "E"
+   "Differential transimpedance", "1 MHz", ">= 66; >= 54", 68.25, 71.62, 73.95, "55.24 / 58.91 / 62.92", "dBOhm", "zt, zt_lo", "E"
+   "Step between the ranges", "same part", "10.5 to 13.5", "", "", "", "10.98 / 12.71 / 13.04", "dB", "range_step", "E"
+   "-3 dB bandwidth", "", ">= 200", 770.8, 862.0, 862.0, "1134 / 1244 / 1244", "MHz", "bw, bw_lo", "E"
+   "Peaking above the midband", "whole sweep", "<= 2", 0.07, 0.08, 0.11, "0.03 / 0.03 / 0.04", "dB", "peaking, peaking_lo", "E"
+   "Input noise current", "1 kHz to 200 MHz", "<= 200; <= 300", 86.2, 97.3, 131.8, "193.3 / 260.2 / 353.1", "nA rms", "noise, noise_lo", "E"
    "Restoration loop phase margin", "", ">= 55", 87.6, 88.7, 89.0, "89.3 / 89.6 / 89.7", "deg", "loop_pm, loop_pm_lo", "E"
    "Output offset", "after the loop", "+-15", -0.35, -0.34, -0.31, "-0.34 / -0.33 / -0.30", "mV", "offset, offset_lo", "E"
    "Offset yield", "200 mismatch runs, slow", ">= 0.98", 1.00, "", "", "1.00", "", "offset_mismatch(_lo)", "E"
    "Supply current", "idle, tt only", "<= 8", "", 5.50, "", "", "mA", "supply", "E"
-   "Pulse amplitude against AC", "10 uA, 20 ns", "<= 10", "", 1.20, "", "0.19 / 0.29 / 0.36", "%", "function_tt, function_lo", "E"
-   "Full-scale pulse against AC", "40 uA; 150 uA", "<= 10", 3.21, 5.46, 8.66, "2.06 / 3.68 / 8.79", "%", "pulse_full(_lo)", "E"
-   "Pulse train after a supply ramp", "10 uA, 20 ns", "<= 10", 0.69, 1.14, 2.32, "", "%", "function", "E"
+   "Pulse amplitude against AC", "10 uA, 20 ns", "<= 10", "", 1.20, "", "0.19 / 0.28 / 0.31", "%", "function_tt, function_lo", "E"
+   "Full-scale pulse against AC", "40 uA; 150 uA", "<= 10", 3.21, 5.46, 8.66, "1.98 / 3.46 / 7.86", "%", "pulse_full(_lo)", "E"
+   "Pulse train after a supply ramp", "10 uA, 20 ns", "<= 10", 0.69, 1.14, 2.31, "", "%", "function", "E"
    "Start-up", "supply ramp to 15 mV", "<= 200", 0, 14.3, 28.6, "", "us", "startup", "E"
-   "Core shunt loop phase margin", "", ">= 45", 67.8, 76.5, 84.9, "72.1 / 79.1 / 84.9", "deg", "core_pm(_lo)", "E"
-   "Replica shunt loop phase margin", "", ">= 45", 70.4, 78.6, 86.5, "73.8 / 80.2 / 85.7", "deg", "replica_pm(_lo)", "E"
-   "Model against chain", "midband transimpedance", "<= 0.5", 0.004, 0.010, 0.017, "no model yet", "dB", "model_zt", "M"
+   "Core shunt loop phase margin", "", ">= 45", 68.2, 76.9, 85.2, "72.7 / 79.6 / 85.3", "deg", "core_pm(_lo)", "E"
+   "Replica shunt loop phase margin", "", ">= 45", 70.7, 79.0, 86.8, "74.3 / 80.7 / 86.1", "deg", "replica_pm(_lo)", "E"
+   "Model against chain", "midband transimpedance", "<= 0.5", 0.004, 0.010, 0.017, "0.001 / 0.002 / 0.004", "dB", "model_zt(_lo)", "M"
 
-The second range's noise exceeds its 300 nA at fast (346 nA and 348 nA at 0 uA and 50 uA), and
+The second range's noise exceeds its 300 nA at fast (351 nA and 353 nA at 0 uA and 50 uA), and
 stands in the open list with that figure. Its input-referred density is flat at about 23 pA per
 root Hz above 10 MHz, set by the post-amplifier pair's noise, referred through the core's lower
 transimpedance, and by the 390 Ohm feedback of the core and the replica
-(``doc/notes/second-range-noise.md``). The step between the ranges spreads 2.2 dB over
+(``doc/notes/second-range-noise.md``). The step between the ranges spreads 2.1 dB over
 the corners, because the switch's resistance at the trip point grows about five times from fast
 to slow (``doc/notes/range-switch.md``).
 
 The offset is the systematic one. Over the 200 seeded mismatch runs at slow the offset has a
-sigma of 1.73 mV and reaches 4.73 mV at most, in either range, with a separate draw for every
+sigma of 1.77 mV and reaches 5.43 mV at most, in either range, with a separate draw for every
 drawn finger. The first range's values are those of the model's ``offset`` and ``offset_sigma``.
 
 The project adds the rows in the next table to the specification's.
@@ -140,7 +140,7 @@ The project adds the rows in the next table to the specification's.
    "Loop bench imbalance", "before any balancing", "<= 15", 0.31, 0.34, 0.35, "mV", "loop_balance", "E"
    "Input-referred supply sensitivity", "1 kHz to 200 MHz", "<= 20", 11.3, 11.3, 40.7, "nA/mV", "ripple", "E"
    "Highest oxide voltage on in", "5 mA, 20 ns, both ranges", "<= 1.95", 1.56, 1.65, 1.69, "V", "overload_gate", "E"
-   "Recovery after a return", "to 15 mV, both ranges", "<= 20", 0.58, 1.37, 1.71, "ns", "overload_recovery", "E"
+   "Recovery after a return", "to 15 mV, both ranges", "<= 20", 0.59, 1.39, 1.75, "ns", "overload_recovery", "E"
 
 The supply sensitivity is missed at slow and fast after three recorded attempts. The replica's
 MIM input capacitor spreads with the process while the photodiode's 0.5 pF does not, so ``ref``
@@ -163,7 +163,7 @@ Photocurrent pulse into in  5 mA, 20 ns       either range, every corner
 The clamp is a diode-connected lvt NMOS from ``in`` to ``tia_out``. It stays off through the
 second range's 150 uA full scale, and during a strong return it holds ``in`` within one gate
 voltage of ``tia_out``, which the inverter pulls to vss. The outputs are back within 15 mV of
-their level 1.7 ns after a 5 mA return ends, at worst, and the highest oxide voltage on ``in`` is
+their level 1.75 ns after a 5 mA return ends, at worst, and the highest oxide voltage on ``in`` is
 1.69 V (overload_gate and overload_recovery in section 4). Pulses of 0.5 mA, 1 mA, 2 mA and 5 mA
 were run. The highest voltage at ``in`` is 1.83 V at ss, 1.98 V and 85 C with high passives, a
 crossing of the ranges outside the sign-off corners (``signoff sim`` of the overload bench on the
@@ -229,27 +229,35 @@ that balances its outputs. The follower block drives the followers at the core's
 and the restore block sweeps the sink's current against its gate through a DC-only servo. A
 slow photocurrent ramp on the core block gives the pair's compression. The fitted card is
 written to the run folder as ``model.spice``. The next table compares the model
-with the whole chain in the same ac deck, in the first range, from the run named in section 4, as
+with the whole chain in the same ac deck, in each range, from the run named in section 4, as
 model / chain. The
 error is that of the signed midband transimpedance, which reads at least 9.5 dB when the two
 signs differ. The noise is integrated from 1 kHz to 200 MHz, and the deck's sweep is coarser than
 the ac bench's, so the chain's bandwidth can read a few MHz off section 4.
 
 .. csv-table::
-   :header: "Corner", "Iavg (uA)", "Zt (dBOhm)", "Error (dB)", "Bandwidth (MHz)", "Peaking (dB)", "High-pass (kHz)", "Noise (nA rms)"
-   :widths: 8, 8, 16, 10, 14, 12, 14, 14
+   :header: "Corner", "Range", "Iavg (uA)", "Zt (dBOhm)", "Error (dB)", "Bandwidth (MHz)", "Peaking (dB)", "High-pass (kHz)", "Noise (nA rms)"
+   :widths: 8, 6, 8, 16, 10, 14, 12, 14, 14
 
-   "tt", 0, "71.61 / 71.62", 0.007, "844 / 886", "0.07 / 0.07", "19.0 / 18.9", "98.8 / 97.5"
-   "tt", 50, "71.66 / 71.67", 0.010, "839 / 878", "0.10 / 0.11", "29.6 / 29.2", "112.3 / 109.0"
-   "slow", 0, "73.88 / 73.89", 0.013, "773 / 799", "0.08 / 0.08", "24.6 / 24.4", "88.7 / 86.5"
-   "slow", 50, "73.93 / 73.95", 0.017, "769 / 794", "0.11 / 0.11", "36.5 / 35.9", "98.7 / 95.1"
-   "fast", 0, "68.25 / 68.25", 0.003, "802 / 845", "0.06 / 0.07", "12.9 / 12.9", "117.1 / 117.5"
-   "fast", 50, "68.28 / 68.29", 0.004, "797 / 836", "0.09 / 0.10", "21.6 / 21.4", "134.9 / 132.5"
+   "tt", 0, 0, "71.61 / 71.62", 0.007, "824 / 860", "0.07 / 0.08", "19.0 / 18.9", "98.8 / 97.5"
+   "tt", 0, 50, "71.66 / 71.67", 0.010, "818 / 852", "0.10 / 0.11", "29.6 / 29.2", "112.3 / 109.0"
+   "slow", 0, 0, "73.88 / 73.89", 0.013, "753 / 776", "0.08 / 0.08", "24.6 / 24.4", "88.7 / 86.5"
+   "slow", 0, 50, "73.93 / 73.95", 0.017, "748 / 769", "0.11 / 0.11", "36.5 / 35.9", "98.7 / 95.1"
+   "fast", 0, 0, "68.25 / 68.25", 0.003, "785 / 825", "0.06 / 0.07", "12.9 / 12.9", "117.2 / 117.6"
+   "fast", 0, 50, "68.28 / 68.29", 0.004, "779 / 816", "0.09 / 0.10", "21.6 / 21.4", "134.9 / 132.5"
+   "tt", 1, 0, "58.91 / 58.91", 0.002, "1255 / 1243", "0.03 / 0.03", "6.5 / 6.5", "258.9 / 260.4"
+   "tt", 1, 50, "58.91 / 58.91", 0.000, "1254 / 1242", "0.03 / 0.03", "7.6 / 7.2", "261.4 / 262.0"
+   "slow", 1, 0, "62.91 / 62.91", 0.004, "1141 / 1135", "0.04 / 0.04", "9.8 / 9.8", "203.9 / 193.5"
+   "slow", 1, 50, "62.92 / 62.92", 0.001, "1140 / 1133", "0.04 / 0.04", "11.4 / 10.7", "205.7 / 194.7"
+   "fast", 1, 0, "55.24 / 55.24", 0.001, "1207 / 1204", "0.02 / 0.03", "4.5 / 4.5", "386.8 / 351.6"
+   "fast", 1, 50, "55.25 / 55.24", 0.001, "1206 / 1203", "0.03 / 0.03", "5.3 / 5.1", "389.3 / 353.5"
 
-The midband transimpedance follows the chain within 0.02 dB in the first range, the high-pass
-corner within 2% and the bandwidth within 5.1%. The model's noise reads up to 4% above the
-chain's, because its sink and OTA noise are fitted as white and flicker parts. The model has no
-second range yet. The planted fault of the model bench (the second follower biased from
+The midband transimpedance follows the chain within 0.02 dB in either range, the high-pass
+corner within 7% and the bandwidth within 5%. The model's noise reads up to 4% above the
+chain's in the first range and up to 10% above it in the second, because its sink and OTA noise
+are fitted as white and flicker parts. In the second range (range 1 in the table) the bench fits
+a card of its own from the blocks simulated with ``lo`` high, so the model follows either range
+through its card. It has no pin ``lo`` yet and does not switch ranges within a run. The planted fault of the model bench (the second follower biased from
 ``ib_tail``) leaves every block as it is, and in the sign-off run of commit 7c17acf it moved the chain 1.36 dB, 1.58 dB and 2.07 dB away from the model at slow, tt and fast (worst of
 0 uA and 50 uA), so ``model_zt`` fails at every corner.
 
@@ -276,7 +284,7 @@ table. They see up to the supply itself, as the followers' drains do over their 
 =================
 
 The drawn core is 64.2 um by 52.7 um, 3385.6 um2, with zero DRC errors in Magic and KLayout and
-an LVS match (``signoff run signoff/core.toml`` on commit 5a1c5b0, SIGNOFF PASS). It holds one
+an LVS match (``signoff run signoff/core.toml`` on commit 29a4ab0, SIGNOFF PASS). It holds one
 row of eight inverter fingers in the order dummy, C R R C R C C R, dummy (C the core, R the
 replica, on one centroid), one row of seventeen res_high_po units holding Rf and Rf_lo of the
 core and of the replica on one centroid with dummies, the two range switches side by side in one
@@ -288,7 +296,7 @@ The supply rails are sized for the fast corner, where the core and the replica d
 at two thirds of the kit's average-current limits at 90 C. The finger row's rails are fed from
 both ends and reach metal3 stripes that carry vdd and vss to the pins, and each width in
 ``layout/core.tcl`` carries its current beside it. ``make ir`` extracts the core with its wiring
-resistance and solves its operating point at fast. On commit efbff93 it reads a worst drop of
+resistance and solves its operating point at fast. On commit 29a4ab0 it reads a worst drop of
 20.3 mV from the vdd pin to a PMOS finger's source and 31.4 mV from an NMOS finger's source to
 the vss pin, against a goal of 10 mV. Most of it lies in each finger's own source contacts:
 Magic extracts 585 Ohm for each contact to p diffusion, so a PMOS finger's source column of about

@@ -37,37 +37,37 @@ range inverter, and is drawn by `layout/core.tcl`.
 
 The next table gives the worst figure of every row over the three corners (tt, slow at ss,
 1.62 V, -20 C, fast at ff, 1.98 V, 85 C) and the photocurrents each row names. Every figure is
-from `signoff run signoff/temvor.toml` on commit 8bbcdb7, with the core extracted (E) and restore
+from `signoff run signoff/temvor.toml` on commit 29a4ab0, with the core extracted (E) and restore
 and the followers simulated from their schematics, or from the model against that chain (M).
-The core's own rows are from `signoff run signoff/core.toml` on commit 5a1c5b0.
+The core's own rows are from `signoff run signoff/core.toml` on the same commit.
 
 | row | limit | first range | second range | where (worst) | source |
 |---|---|---|---|---|---|
-| zt, zt_lo (dBOhm) | >= 66, >= 54 | 68.25 | 55.39 | fast, 0 uA | E |
-| range_step (dB) | 10.5 to 13.5 | 10.68 to 12.90 | | slow, 0 uA; fast | E |
-| bw, bw_lo (MHz) | >= 200 | 793.6 | 1142 | slow, 50 uA | E |
-| peaking, peaking_lo (dB) | <= 2 | 0.106 | 0.042 | tt; slow, 50 uA | E |
-| noise, noise_lo (nA rms) | <= 200, <= 300 | 131.7 | 348.2, missed | fast, 50 uA | E |
+| zt, zt_lo (dBOhm) | >= 66, >= 54 | 68.25 | 55.24 | fast, 0 uA | E |
+| range_step (dB) | 10.5 to 13.5 | 10.98 to 13.04 | | slow, 0 uA; fast, 50 uA | E |
+| bw, bw_lo (MHz) | >= 200 | 770.8 | 1134 | slow, 50 uA | E |
+| peaking, peaking_lo (dB) | <= 2 | 0.106 | 0.041 | tt; slow, 50 uA | E |
+| noise, noise_lo (nA rms) | <= 200, <= 300 | 131.8 | 353.1, missed | fast, 50 uA | E |
 | loop_pm, loop_pm_lo (deg) | >= 55 | 87.6 | 89.3 | slow, 50 uA | E |
-| core_pm, core_pm_lo (deg) | >= 45 | 67.8 | 72.1 | slow | E |
-| replica_pm, replica_pm_lo (deg) | >= 45 | 70.4 | 73.8 | slow | E |
+| core_pm, core_pm_lo (deg) | >= 45 | 68.2 | 72.7 | slow | E |
+| replica_pm, replica_pm_lo (deg) | >= 45 | 70.7 | 74.3 | slow | E |
 | offset, offset_lo (mV) | +-15 | -0.35 | -0.34 | fast, 0 uA | E |
 | offset_mismatch, offset_mismatch_lo | >= 0.98 of 200 | 1.00 | 1.00 | slow | E |
 | supply (mA) | <= 8, tt | 5.50 | | tt | E |
-| function_tt, function_lo (%) | <= 10 | 1.20 | 0.36 | tt; slow | E |
-| function (%) | <= 10 | 2.32 | | slow, 50 uA | E |
+| function_tt, function_lo (%) | <= 10 | 1.20 | 0.31 | tt; slow | E |
+| function (%) | <= 10 | 2.31 | | slow, 50 uA | E |
 | startup (us) | <= 200 | 28.6 | | slow, 50 uA | E |
-| model_zt (dB) | <= 0.5 | 0.017 | open | slow | M |
-| bw_stretch (MHz), stretch | >= 300 | 793.6 | | slow, 50 uA | E |
-| noise_stretch (nA rms), stretch | <= 120 | 131.7, missed | | fast, 50 uA | E |
-| pulse_full, pulse_full_lo (%) | <= 10 | 8.66 (40 uA) | 8.79 (150 uA) | slow | E |
+| model_zt, model_zt_lo (dB) | <= 0.5 | 0.017 | 0.004 | slow | M |
+| bw_stretch (MHz), stretch | >= 300 | 770.8 | | slow, 50 uA | E |
+| noise_stretch (nA rms), stretch | <= 120 | 131.8, missed | | fast, 50 uA | E |
+| pulse_full, pulse_full_lo (%) | <= 10 | 8.66 (40 uA) | 7.86 (150 uA) | slow | E |
 | overload_gate (V) | <= 1.95 | 1.69 | 1.60 | slow | E |
-| overload_recovery (ns) | <= 20 | 1.71 | 1.02 | slow | E |
+| overload_recovery (ns) | <= 20 | 1.75 | 1.02 | slow | E |
 | function_offset (%) | <= 10 | 1.49 | | slow, -6 uA | E |
 | startup_offset (us) | <= 200 | 0 | | every corner, -6 uA | E |
 | loop_balance (mV) | <= 15 | 0.35 | | fast, 0 uA | E |
 | ripple (nA/mV) | <= 20 | 40.7, missed | | slow, 0 uA | E |
-| core_zt, core_zt_lo (dBOhm) | >= 67, >= 55 | 69.55 | 56.69 | fast, 0 uA | E |
+| core_zt, core_zt_lo (dBOhm) | >= 67, >= 55 | 69.55 | 56.54 | fast, 0 uA | E |
 
 Three rows are missed and stand in `signoff/pending` with their best figures. The ripple row
 (input-referred supply sensitivity) is missed at slow and fast after three recorded attempts and
@@ -75,7 +75,7 @@ one trim (`doc/notes/supply-ripple.md`). The second range's noise is missed at f
 (`doc/notes/second-range-noise.md`), where the post-amplifier pair's noise, referred through the
 core's lower transimpedance, and the 390 Ohm feedback set the floor.
 The stretch noise row is printed and gates nothing. The open list also holds the parts of the
-specification's later step that are not built yet: the model's second range (model_zt_lo), the
+specification's later step that are not built yet: the model's pin `lo` with its slew limit, the
 gain-select logic with its bench, reset test, flow and fault, and the range bench that runs the
 logic as transistors. `signoff run signoff/temvor.toml` therefore ends SIGNOFF OPEN, and
 `signoff run signoff/core.toml` ends SIGNOFF PASS. The drawn core is 64.2 um by 52.7 um,
@@ -113,8 +113,9 @@ OpenVAF. The sign-off bench `model` (`measure/model_bench.py`, decks in `benches
 parameters at each corner from block simulations of the signed-off cells, compiles it into the
 run folder, and compares it with the transistor chain in one ac deck. The fitted card is the run
 folder's `model.spice`. Its row, model_zt, holds the difference of the two midband
-transimpedances to 0.5 dB. The model has no second range yet, so model_zt_lo stands in the open
-list. The planted fault `tests/faults/follower_bias_net.patch` biases one
+transimpedances to 0.5 dB. In the second range (model_zt_lo) the bench fits a card of its own
+from the blocks simulated with `lo` high. The model has no pin `lo` yet, so it does not switch
+ranges within a run. The planted fault `tests/faults/follower_bias_net.patch` biases one
 follower from the wrong pin, which no block simulation sees, and must make that row fail.
 
 ## 5 Use

@@ -34,7 +34,7 @@ that was planned, and stays within the project's 10.5 dB to 13.5 dB at every cor
 least 0.5 dB to spare. The first range's peaking at slow rises by 0.21 dB, within the 0.3 dB
 allowed.
 
-On the drawn core the branch costs more. The first range's bandwidth at slow is 794 MHz
+On the drawn core the branch costs more. The first range's bandwidth at slow was 794 MHz
 (`signoff run signoff/temvor.toml` on commit 8bbcdb7, extracted) against 945 MHz on the core
 drawn without the second range, with the 16 um clamp and the narrower pair of
 `doc/notes/pulse-full-scale.md` also in. The extraction gives 18.5 fF between `in` and the
@@ -42,5 +42,12 @@ branch node and 10.2 fF between `in` and tia_out (5.1 fF before), and 53 fF of w
 (33 fF before). The branch node reaches tia_out through the three units, so its coupling to `in`
 acts as feedback capacitance across Rf. The two nets run side by side in the switch's
 interleaved source and drain columns, and `in` crosses the resistor array on metal4; how the
-18.5 fF divides between them was not extracted. The step reads
-10.68 dB at slow, 12.52 dB at tt and 12.90 dB at fast, a spread of 2.2 dB.
+18.5 fF divides between them was not extracted. The step read
+10.68 dB at slow, 12.52 dB at tt and 12.90 dB at fast.
+
+The crossings then found the step at 10.34 dB with slow devices and low passives at 1.62 V and
+-20 C (`make crossings`), below the project's 10.5 dB. The switch's NMOS was widened from 24 um
+to 32 um (eight fingers under the PMOS's ten), which helps most at slow. The step now reads
+10.98 dB at slow, 12.71 dB at tt and 13.04 dB at fast, and 10.71 dB at that crossing, and the first
+range's bandwidth at slow 771 MHz (`signoff run signoff/temvor.toml` on commit 29a4ab0,
+extracted).

@@ -1,8 +1,8 @@
 # Second range's noise above its limit at fast
 
-The second range's input noise reads 346 nA and 348 nA at fast (0 and 50 uA), 256 nA at tt and
-188 nA at slow, against the project's 300 nA (`signoff run signoff/temvor.toml` on commit
-8bbcdb7, extracted). The first range reads 132 nA at worst.
+The second range's input noise reads 351 nA and 353 nA at fast (0 and 50 uA), 260 nA at tt and
+193 nA at slow, against the project's 300 nA (`signoff run signoff/temvor.toml` on commit
+29a4ab0, extracted). The first range reads 132 nA at worst.
 
 Cause: the input-referred density is flat at about 23 pA per root Hz from 10 MHz to 200 MHz at
 fast, three times the first range's 7.7 pA. Two parts set it. The feedback is about 390 Ohm, in
@@ -11,7 +11,7 @@ about 3 nV per root Hz at its input, is referred to the photodiode through the c
 transimpedance, which the second range lowers from about 980 Ohm to 230 Ohm at fast, so it gives
 about 13 pA where the first range gets 3 pA. The attempts below were run with the noise deck at
 fast, 50 uA, second range, on the schematic with each change in a scratch copy of `design/`,
-against 342 nA for the design as it stands.
+against 342 nA for the design with the switch's NMOS still at 24 um.
 
 | change | noise (nA rms) |
 |---|---|
