@@ -69,12 +69,12 @@ The core's own rows are from `signoff run signoff/core.toml` on the same commit.
 | ripple (nA/mV) | <= 20 | 40.7, missed | | slow, 0 uA | E |
 | core_zt, core_zt_lo (dBOhm) | >= 67, >= 55 | 69.55 | 56.54 | fast, 0 uA | E |
 
-Three rows are missed and stand in `signoff/pending` with their best figures. The ripple row
+Two rows are missed and stand in `signoff/pending` with their best figures. The ripple row
 (input-referred supply sensitivity) is missed at slow and fast after three recorded attempts and
 one trim (`doc/notes/supply-ripple.md`). The second range's noise is missed at fast
 (`doc/notes/second-range-noise.md`), where the post-amplifier pair's noise, referred through the
-core's lower transimpedance, and the 390 Ohm feedback set the floor.
-The stretch noise row is printed and gates nothing. The open list also holds the parts of the
+core's lower transimpedance, and the 390 Ohm feedback set the floor. The stretch noise row is
+missed too, and is printed without gating anything. The open list also holds the parts of the
 specification's later step that are not built yet: the model's pin `lo` with its slew limit, the
 gain-select logic with its bench, reset test, flow and fault, and the range bench that runs the
 logic as transistors. `signoff run signoff/temvor.toml` therefore ends SIGNOFF OPEN, and
