@@ -48,7 +48,7 @@ x4 m2  out vss tia_rf_unit
 * size, because the branch, off, may cost the first range 5% of bandwidth.
 .subckt tia_rf_lo in out lo lo_n vdd vss
 xsn branch lo   in vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad=4.64 as=4.64 pd=36.64 ps=36.64   $ 8 fingers, most of the switch at fast
-xsp branch lo_n in vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 ad=9.28 as=9.28 pd=68.64 ps=68.64   $ 8 fingers, about 400 Ohm at slow
+xsp branch lo_n in vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 ad=9.28 as=9.28 pd=68.64 ps=68.64   $ 10 fingers, about 500 Ohm at slow
 x1  branch out vss tia_rf_unit
 x2  branch out vss tia_rf_unit
 x3  branch out vss tia_rf_unit

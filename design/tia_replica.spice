@@ -20,5 +20,5 @@ xcin  rin vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7       $ 0.5 pF, the photo
 * the trip point (40 uA x 0.4 kOhm against 10 uA x 1.6 kOhm).
 xsink    rin    nbias vss vss sky130_fd_pr__nfet_01v8 w=4  l=4    ad=1.16 as=1.16 pd=8.58  ps=8.58    $ 10 uA, twice the 5 uA bias diode
 xsink_lo sink_lo nbias vss vss sky130_fd_pr__nfet_01v8 w=12 l=4    ad=3.48 as=3.48 pd=24.58 ps=24.58   $ 30 uA more, six times the diode
-xswitch  rin    lo    sink_lo vss sky130_fd_pr__nfet_01v8 w=2  l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58    $ 60 mV at 30 uA at slow
+xswitch  rin    lo    sink_lo vss sky130_fd_pr__nfet_01v8 w=2  l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58    $ needs only to leave the sink in saturation
 .ends tia_replica
