@@ -7,7 +7,7 @@ PDK_ROOT ?= /opt/pdk
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test deps pytest layout extracted signoff pending rails crossings stress plots long ir clean
+.PHONY: sim test deps plot-deps pytest layout extracted signoff pending rails crossings tail stress plots long ir clean
 
 # whole chain, pulse bench at tt, on the drawn core
 sim: deps layout
@@ -19,6 +19,11 @@ test: pending pytest layout extracted signoff
 deps:
 	@$(PYTHON) -c "import numpy, scipy, pytest" 2>/dev/null || \
 	  $(PYTHON) -m pip install -q --disable-pip-version-check numpy scipy pytest
+
+# what doc/plots.py imports besides numpy
+plot-deps: deps
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || \
+	  $(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
 
 pending:
 	@echo "open items (signoff/pending):"
@@ -53,17 +58,26 @@ rails: deps layout
 	done
 
 # outside CI: the core's benches at the crossings of the specification's ranges
+# Each run's values.csv is kept, because sign-off empties its run folder.
+CROSSINGS := fast_hot_low slow_passives_low fast_passives_high slow_hot fast_cold_high slow_hot_high
+
 crossings: deps layout
-	@for corner in fast_hot_low slow_passives_low fast_passives_high slow_hot fast_cold_high; do \
-	  for bench in ac noise loop core_loop replica_loop offset train ripple step overload; do \
-	    signoff sim benches/extra/extra.toml $$bench --corner $$corner --samples 0; \
+	@set -e; rm -rf build/crossings; mkdir -p build/crossings; \
+	for corner in $(CROSSINGS); do \
+	  for bench in ac noise loop core_loop replica_loop offset train ripple step overload pulse; do \
+	    signoff sim benches/extra/extra.toml $$bench --corner $$corner --samples 0 | tee -a build/crossings/crossings.log; \
+	    cp build/signoff/extra.sim.$$bench/spec/values.csv build/crossings/$$corner.$$bench.csv; \
 	  done; \
 	done
+
+# outside CI: the output's baseline after the overload returns, slow, both ranges
+tail: deps layout
+	signoff sim benches/extra/extra.toml overload_tail --corner slow --at range=0,1 | tee build/tail.log
 
 # outside CI: datasheet curves from a sign-off run, RUN=FOLDER for another
 RUN := build/signoff/temvor/spec
 
-plots:
+plots: plot-deps
 	$(PYTHON) doc/plots.py $(RUN)
 
 # outside CI: peak and RMS voltages of every MOS at each corner, for the datasheet

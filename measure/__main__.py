@@ -11,7 +11,7 @@ from . import MeasureError, parse_value, run_command
 from .frequency import ac_figures, loop_figures, midband_magnitude, return_ratio, ripple_figures
 from .waveform import pulse_figures, settle_time
 from .netlist import resistor_multipliers
-from .overload import OUTPUT, VECTORS, gate_voltage, recovery_times
+from .overload import OUTPUT, VECTORS, baseline_tail, gate_voltage, recovery_times
 from .wrdata import locate, read_table, read_wrdata
 
 
@@ -149,6 +149,19 @@ def run_overload(args):
     return {"gate_v": gate_v, "recovery_ns": recoveries[worst] / 1e-9}, notes
 
 
+def run_tail(args):
+    freq, vectors = read_wrdata(args.ac, "frequency", ["zdiff"], complex_vectors=True)
+    zt = midband_magnitude(freq, vectors["zdiff"], PULSE_MIDBAND)
+    time, traces = read_wrdata(args.tran, "time", ["vdiff"], complex_vectors=False)
+    quiet_time, quiet = read_wrdata(args.quiet, "time", ["vdiff"], complex_vectors=False)
+
+    figures = baseline_tail((time, traces["vdiff"]), (quiet_time, quiet["vdiff"]), args.returns, args.pulses,
+                            args.band)
+    figures["shift_peak_pct"] = 100 * figures["shift_peak_mv"] * 1e-3 / (zt * args.amplitude)
+    figures.update(pulse_figures(time, traces["vdiff"], zt, args.amplitude, *args.pulses))
+    return figures, []
+
+
 def run_offset(args):
     rows = read_table(args.file, OFFSET_COLUMNS)
     iavg, offset, drift = rows.T
@@ -214,6 +227,16 @@ def build_parser():
     overload.add_argument("--pulses", type=pulse_train, required=True)
     overload.add_argument("--band", type=number, required=True)
     overload.set_defaults(run=run_overload)
+
+    tail = commands.add_parser("tail", help="baseline shift after mA returns, under a pulse train")
+    tail.add_argument("--tran", required=True)
+    tail.add_argument("--quiet", required=True, help="the same train without the returns")
+    tail.add_argument("--ac", required=True)
+    tail.add_argument("--returns", type=pulse_train, required=True)
+    tail.add_argument("--pulses", type=pulse_train, required=True)
+    tail.add_argument("--amplitude", type=number, required=True)
+    tail.add_argument("--band", type=number, required=True)
+    tail.set_defaults(run=run_tail)
 
     offset = commands.add_parser("offset", help="offset and drift over photocurrent")
     offset.add_argument("file")

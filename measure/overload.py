@@ -81,3 +81,60 @@ def recovery_times(time, vdiff, start, width, period, count, band):
                                f"{(v[-1] - base) * 1e3:.1f} mV off its baseline at {stop:g} s")
         recoveries.append(settle_time(t, v - base, stop, band) - end)
     return np.array(recoveries)
+
+
+# ----------------------------------------------------------------------------
+# Baseline after the returns
+# ----------------------------------------------------------------------------
+
+TAIL_WINDOW = 100e-9   # s, one baseline sample
+TAIL_GUARD  = 50e-9    # s, left out after each pulse and after the last return
+
+
+def tail_windows(return_end, rises, ends, stop):
+    """Starts of the sample windows from the last return to stop, clear of every pulse."""
+    starts = np.arange(return_end + TAIL_GUARD, stop - TAIL_WINDOW, TAIL_WINDOW)
+    clear = np.ones(starts.size, dtype=bool)
+    for rise, end in zip(rises, ends):
+        clear &= (starts + TAIL_WINDOW <= rise - BASELINE) | (starts >= end + TAIL_GUARD)
+    if np.count_nonzero(clear) < 2:
+        raise MeasureError("fewer than two baseline windows lie clear of the pulses")
+    return starts[clear]
+
+
+def baseline_tail(loud, quiet, returns, pulses, band):
+    """Shift of the output's baseline after the returns, read between pulses.
+
+    loud and quiet are (time, vdiff) of the same pulse train with and without
+    the returns, so the train's own average, which the loop also removes,
+    cancels. returns and pulses are (start, width, period, count). The shift
+    is sampled as window means clear of the pulses, up to the last pulse's
+    rise, and its times are from the end of the last return.
+    """
+    if band <= 0:
+        raise MeasureError(f"band {band:g} V is not positive")
+    return_rises, return_ends = pulse_edges(*returns)
+    rises, ends = pulse_edges(*pulses)
+    if rises[0] - BASELINE < return_ends[-1] + TAIL_GUARD:
+        raise MeasureError("the first pulse overlaps the returns")
+
+    starts = tail_windows(return_ends[-1], rises, ends, rises[-1])
+    means = []
+    for time, vdiff in (loud, quiet):
+        check_covered(time, return_rises, return_ends)
+        check_covered(time, rises, ends)
+        means.append(np.array([window_mean(time, vdiff, start, start + TAIL_WINDOW) for start in starts]))
+    shift = means[0] - means[1]
+    centres = starts + TAIL_WINDOW / 2 - return_ends[-1]
+
+    if abs(shift[-1]) > band:
+        raise MeasureError(f"the baseline is still {shift[-1] * 1e3:.2f} mV off {centres[-1] * 1e6:.2f} us "
+                           "after the last return")
+    worst = int(np.argmax(np.abs(shift)))
+    settle = settle_time(centres, shift, centres[-1], band) if np.any(np.abs(shift) > band) else 0.0
+    return {
+        "shift_peak_mv": shift[worst] * 1e3,
+        "shift_peak_us": centres[worst] / 1e-6,
+        "shift_end_mv":  shift[-1] * 1e3,
+        "settle_us":     settle / 1e-6,
+    }

@@ -284,3 +284,84 @@ def test_deck_writes_the_vectors_read():
     deck = (ROOT / "benches" / "overload.sp").read_text()
     written = re.findall(r"^wrdata\s+overload\.dat\s+(.+)$", deck, re.MULTILINE)
     assert [line.split() for line in written] == [VECTORS]
+
+
+# ----------------------------------------------------------------------------
+# Baseline after the returns
+# ----------------------------------------------------------------------------
+
+ZT         = 5000.0                     # ohm
+RETURN_END = 550e-9 + WIDTH + 2 * EDGE  # s, end of the last of four returns
+TAIL_STOP  = 13e-6                      # s
+
+
+def tail_shift(time, peak, recover=6e-6):
+    """Flat at the peak from 0.35 us to 0.45 us after the returns, then a straight line to zero."""
+    after = time - RETURN_END
+    knots = [0.1e-6, 0.35e-6, 0.45e-6, recover]
+    return np.interp(after, knots, [0.0, peak, peak, 0.0], left=0.0, right=0.0)
+
+
+def tail_train(time, drift):
+    """10 uA pulses every 1 us from 1.5 us on a slow drift of the train's own."""
+    vdiff = 1e-3 + drift * time / TAIL_STOP
+    for rise in 1.5e-6 + 1e-6 * np.arange(12):
+        vdiff += ZT * 10e-6 * np.interp(time, [rise, rise + EDGE, rise + EDGE + WIDTH, rise + 2 * EDGE + WIDTH],
+                                        [0.0, 1.0, 1.0, 0.0], left=0.0, right=0.0)
+    return vdiff
+
+
+def write_tail(wrdata, peak, recover=6e-6, drift=-1e-3):
+    quiet_time = sampled([], TAIL_STOP, seed=3)
+    wrdata("quiet.dat", "time", quiet_time, vdiff=tail_train(quiet_time, drift))
+    time = sampled([], TAIL_STOP, seed=5)
+    wrdata("loud.dat", "time", time, vdiff=tail_train(time, drift) + tail_shift(time, peak, recover))
+    freq = np.logspace(5, 7, 41)
+    wrdata("tail_ac.dat", "frequency", freq, zdiff=np.full(freq.size, ZT + 0j))
+
+
+def tail(measure, tran="loud.dat", quiet="quiet.dat"):
+    return measure("tail", "--tran", tran, "--quiet", quiet, "--ac", "tail_ac.dat", "--returns", "100n,20n,150n,4",
+                   "--pulses", "1.5u,20n,1u,12", "--amplitude", "10u", "--band", "1m")
+
+
+@pytest.mark.parametrize("peak", [-5e-3, 3e-3])
+def test_tail_reads_the_shift_and_its_decay(measure, wrdata, peak):
+    write_tail(wrdata, peak)
+    outcome = tail(measure)
+    assert outcome.code == 0
+    figures = outcome.figures
+    assert figures["shift_peak_mv"] == pytest.approx(peak * 1e3, abs=1e-3)
+    assert figures["shift_peak_us"] == pytest.approx(0.4, abs=1e-6)
+    assert figures["shift_peak_pct"] == pytest.approx(100 * peak / (ZT * 10e-6), abs=1e-3)
+
+    # the straight line from 0.45 us to 6 us leaves the 1 mV band at one point
+    settle = 6.0 - (6.0 - 0.45) * 1e-3 / abs(peak)
+    assert figures["settle_us"] == pytest.approx(settle, abs=1e-3)
+    assert figures["shift_end_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["error_pct"] == pytest.approx(0.0, abs=0.5)
+
+
+def test_tail_inside_the_band_reads_zero(measure, wrdata):
+    write_tail(wrdata, -0.5e-3)
+    assert tail(measure).figures["settle_us"] == 0.0
+
+
+def test_tail_still_off_at_the_end_fails(measure, wrdata):
+    write_tail(wrdata, -5e-3, recover=40e-6)
+    outcome = tail(measure)
+    outcome.assert_failed()
+    assert "still" in outcome.stderr
+
+
+@pytest.mark.parametrize("tran, quiet", [("loud.dat", "absent.dat"), ("absent.dat", "quiet.dat")])
+def test_tail_missing_run_fails(measure, wrdata, tran, quiet):
+    write_tail(wrdata, -5e-3)
+    tail(measure, tran, quiet).assert_failed()
+
+
+def test_tail_garbled_run_fails(measure, wrdata, tmp_path):
+    write_tail(wrdata, -5e-3)
+    lines = (tmp_path / "quiet.dat").read_text().splitlines(keepends=True)
+    (tmp_path / "quiet.dat").write_text("".join(replace_field(lines, 100, 1, "1.0x-03")))
+    tail(measure).assert_failed()
