@@ -55,8 +55,9 @@ option numdgt=8
 op
 let op_outp = v(outp)
 let op_outn = v(outn)
-echo "outp outn" > loop_op.dat
-echo "$&op_outp $&op_outn" >> loop_op.dat
+let op_gate = v(xrestore.gate)
+echo "outp outn gate" > loop_op.dat
+echo "$&op_outp $&op_outn $&op_gate" >> loop_op.dat
 let unbalance = abs(op_outp - op_outn)
 if unbalance > 15e-3
   echo "note: the loop rails at its operating point, balanced by the DC-only path"

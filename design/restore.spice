@@ -34,7 +34,7 @@ xloado   stage1 mirror vss    vss  sky130_fd_pr__nfet_01v8     w=4   l=20 ad=1.1
 * ============================================================================
 
 xdrive   gate   stage1 vss    vss  sky130_fd_pr__nfet_01v8     w=10  l=1  ad=2.9  as=2.9  pd=20.58 ps=20.58  $ 165 uS puts the RHP zero near 2.6 MHz
-xpull    gate   pbias  vdd    vdd  sky130_fd_pr__pfet_01v8     w=16  l=2  ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 10 uA, gate reaches 1.4 V at slow
+xpull    gate   pbias  vdd    vdd  sky130_fd_pr__pfet_01v8     w=16  l=2  ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 10 uA, gate_v of the loop bench 1.38 V at slow, 50 uA, second range
 
 * Miller capacitor, 10 pF with the bottom plates on gate
 * A discharged capacitor holds gate at the Vgs of xdrive, close to the sink's

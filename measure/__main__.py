@@ -23,7 +23,7 @@ PULSE_MIDBAND  = 1e6                                 # Hz, Zt for the pulse erro
 OFFSET_LIMIT   = 15.0                                # mV, for within_15mv
 OFFSET_COLUMNS = ["iavg", "offset_mv", "drift_mv"]
 LOOP_VECTORS   = ["v1", "i1", "v2", "i2"]
-OP_COLUMNS     = ["outp", "outn"]
+OP_COLUMNS     = ["outp", "outn", "gate"]
 
 
 # ----------------------------------------------------------------------------
@@ -83,8 +83,9 @@ def run_loop(args):
         rows = read_table(args.op, OP_COLUMNS)
         if len(rows) != 1:
             raise MeasureError(f"{args.op}: {len(rows)} operating points, expected one")
-        outp, outn = rows[0]
+        outp, outn, gate = rows[0]
         figures["imbalance_mv"] = abs(outp - outn) * 1e3
+        figures["gate_v"] = gate
     return figures, notes
 
 

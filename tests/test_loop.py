@@ -142,18 +142,20 @@ def test_gain_below_one_at_low_end_fails(measure, wrdata):
 ])
 def test_imbalance(measure, wrdata, tmp_path, outp, outn, expected):
     wrdata("loop.dat", "frequency", FREQ, **probe_vectors(integrator_loop(FREQ)))
-    (tmp_path / "op.dat").write_text(f"outp outn\n{outp} {outn}\n")
+    (tmp_path / "op.dat").write_text(f"outp outn gate\n{outp} {outn} 1.16\n")
     outcome = measure("loop", "loop.dat", "--op", "op.dat")
     assert outcome.code == 0
     assert outcome.figures["imbalance_mv"] == pytest.approx(expected, rel=1e-6)
+    assert outcome.figures["gate_v"] == pytest.approx(1.16, rel=1e-9)
 
 
 @pytest.mark.parametrize("text", [
     "",
-    "outp outn\n",
-    "outn outp\n0.6 0.6\n",
-    "outp outn\n0.6 0.6\n0.6 0.7\n",
-    "outp outn\n0.6 x\n",
+    "outp outn gate\n",
+    "outn outp gate\n0.6 0.6 1.1\n",
+    "outp outn\n0.6 0.6\n",
+    "outp outn gate\n0.6 0.6 1.1\n0.6 0.7 1.1\n",
+    "outp outn gate\n0.6 x 1.1\n",
 ])
 def test_bad_operating_point_fails(measure, wrdata, tmp_path, text):
     wrdata("loop.dat", "frequency", FREQ, **probe_vectors(integrator_loop(FREQ)))
