@@ -9,9 +9,10 @@ of the blocks' own; the fits set only the shapes.
 """
 
 import numpy as np
-from scipy.optimize import least_squares, nnls
+from scipy.optimize import brentq, least_squares, nnls
 
 from . import MeasureError
+from .waveform import settle_time, window_samples
 
 
 # ----------------------------------------------------------------------------
@@ -306,3 +307,122 @@ def worst(values):
     if not all(np.isfinite(values)):
         raise MeasureError("a figure is not finite")
     return max(values)
+
+
+# ----------------------------------------------------------------------------
+# Second range
+# ----------------------------------------------------------------------------
+
+def second_range_card(first, second, twins, shared, tolerance):
+    """One card for both ranges, the second range's values as name_lo twins.
+
+    Each shared parameter keeps the first range's value and must agree
+    between the ranges within the relative tolerance.
+    """
+    card = dict(first)
+    for name in twins:
+        if name not in first or name not in second:
+            raise MeasureError(f"{name} is missing from a range's fit")
+        card[f"{name}_lo"] = second[name]
+    for name in shared:
+        if name not in first or name not in second:
+            raise MeasureError(f"{name} is missing from a range's fit")
+        if abs(second[name] - first[name]) > tolerance * abs(first[name]):
+            raise MeasureError(f"{name} differs between the ranges ({first[name]:.4g} and {second[name]:.4g}), "
+                               f"but the model holds one value")
+    return card
+
+
+# ----------------------------------------------------------------------------
+# Slew limit
+# ----------------------------------------------------------------------------
+
+def ramp_rate(time, values, start, stop):
+    """Slope of a straight ramp over [start, stop], by least squares.
+
+    A ramp that bends by more than 2% of its span over the window is no
+    slew, so it fails.
+    """
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.shape != values.shape or time.ndim != 1:
+        raise MeasureError("a ramp's time and values differ in shape")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise MeasureError("a ramp holds a non-finite value")
+    chosen = (time >= start) & (time <= stop)
+    if np.count_nonzero(chosen) < 10:
+        raise MeasureError(f"fewer than ten samples between {start:g} s and {stop:g} s")
+
+    t, v = time[chosen], values[chosen]
+    slope, offset = np.polyfit(t, v, 1)
+    span = abs(slope) * (t[-1] - t[0])
+    bend = np.max(np.abs(v - (slope * t + offset)))
+    if span == 0 or bend > 0.02 * span:
+        raise MeasureError(f"the ramp from {start:g} s to {stop:g} s is not straight "
+                           f"({bend * 1e3:.3g} mV off a {span * 1e3:.3g} mV span)")
+    return float(slope)
+
+
+def slew_limit(rate, linear):
+    """Slew S for which S * tanh(linear / S) gives the observed rate.
+
+    rate is the ramp's slope, linear the rate that the linear integrator
+    would take at the same drive; both in V/s and of one sign.
+    """
+    rate, linear = float(rate), float(linear)
+    if not (np.isfinite(rate) and np.isfinite(linear)) or rate * linear <= 0:
+        raise MeasureError(f"the ramp ({rate:.4g} V/s) does not follow its drive ({linear:.4g} V/s) in sign")
+    rate, linear = abs(rate), abs(linear)
+    if rate >= 0.99 * linear:
+        raise MeasureError(f"the ramp ({rate:.4g} V/s) is as fast as the linear integrator ({linear:.4g} V/s), "
+                           f"so it shows no slew limit")
+
+    def excess(slew):
+        return slew * np.tanh(linear / slew) - rate
+
+    return float(brentq(excess, rate, 1e3 * linear, xtol=1e-9 * rate))
+
+
+# ----------------------------------------------------------------------------
+# Settling
+# ----------------------------------------------------------------------------
+
+def settle_after(time, vdiff, edge, stop, band):
+    """Edge to the last exit of |vdiff| from the band, before stop.
+
+    A trace that never leaves the band, or is still outside it at stop,
+    has no settle time to read.
+    """
+    time = np.asarray(time, dtype=float)
+    vdiff = np.asarray(vdiff, dtype=float)
+    if time.shape != vdiff.shape or time.size < 2:
+        raise MeasureError("a settling trace needs matching time and values")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(vdiff))):
+        raise MeasureError("a settling trace holds a non-finite value")
+    if band <= 0:
+        raise MeasureError(f"band {band:g} V is not positive")
+
+    t, v = window_samples(time, vdiff, edge, stop)
+    if not np.any(np.abs(v) > band):
+        raise MeasureError(f"the trace never leaves the {band * 1e3:g} mV band after {edge:g} s")
+    if abs(v[-1]) > band:
+        raise MeasureError(f"the trace is still {v[-1] * 1e3:.1f} mV at {stop:g} s, outside the "
+                           f"{band * 1e3:g} mV band")
+    return settle_time(t, v, stop, band) - edge
+
+
+def value_at(time, values, point):
+    time = np.asarray(time, dtype=float)
+    if not time[0] <= point <= time[-1]:
+        raise MeasureError(f"{point:g} s is not covered by the transient run")
+    return float(np.interp(point, time, values))
+
+
+def worst_ratio(ratios):
+    """The ratio farthest from 1 on a log scale."""
+    ratios = [float(ratio) for ratio in ratios]
+    if not ratios:
+        raise MeasureError("no ratio to take the worst of")
+    if not all(np.isfinite(ratios)) or min(ratios) <= 0:
+        raise MeasureError("a ratio is not finite and positive")
+    return max(ratios, key=lambda ratio: abs(np.log(ratio)))

@@ -5,10 +5,10 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module temvor(in, outp, outn, vdd, vss, ib_tail, ib_ota, ib_buf);
+module temvor(in, outp, outn, vdd, vss, ib_tail, ib_ota, ib_buf, lo);
 
-inout in, outp, outn, vdd, vss, ib_tail, ib_ota, ib_buf;
-electrical in, outp, outn, vdd, vss, ib_tail, ib_ota, ib_buf;
+inout in, outp, outn, vdd, vss, ib_tail, ib_ota, ib_buf, lo;
+electrical in, outp, outn, vdd, vss, ib_tail, ib_ota, ib_buf, lo;
 electrical amp, tia, post, post_rate, ota, gate, enoise, ota_noise;
 
 // ----------------------------------------------------------------------------
@@ -23,11 +23,23 @@ parameter real fa                = 1G     from (0:inf); // inverter pole
 parameter real cin               = 100f   from [0:inf); // input capacitance
 parameter real cf                = 0      from [0:inf); // feedback capacitance
 
+// the same, second range
+parameter real vin0_lo           = 0.9    from (0:inf);
+parameter real rf_lo             = 500    from (0:inf); // Rf with the switched branch across it
+parameter real a0_lo             = 10     from (0:inf);
+parameter real fa_lo             = 1G     from (0:inf);
+parameter real cin_lo            = 100f   from [0:inf);
+parameter real cf_lo             = 0      from [0:inf);
+
+// range select
+parameter real lo_width          = 50m    from (0:inf); // V, spread of the weight about vdd / 2
+
 // post-amplifier, differential, second order
 parameter real gpa               = 1                  ; // gain, signed
 parameter real fpa               = 3G     from (0:inf); // natural frequency
 parameter real qpa               = 0.5    from (0:inf);
 parameter real vmax_pa           = 1      from (0:inf); // output limit, tanh
+parameter real vmax_pa_lo        = 1      from (0:inf); // the same, second range
 
 // followers
 parameter real gf                = 0.8    from (0:inf);
@@ -39,7 +51,9 @@ parameter real vcm               = 0.7                ; // output common mode
 parameter real a_ota             = 1e4    from (0:inf);
 parameter real f_ota1            = 1      from (0:inf);
 parameter real f_ota2            = 1M     from (0:inf);
-parameter real vg_ref            = 0.5                ; // gate voltage at balance
+parameter real vg_ref            = 0.5                ; // gate voltage at balance, first range
+parameter real slew_up           = 1e9    from (0:inf); // V/s, tail current into Cc
+parameter real slew_down         = 1e9    from (0:inf); // V/s
 
 // sink law, a power of the softplus of the gate voltage
 parameter real sink_is           = 10u    from (0:inf);
@@ -47,6 +61,7 @@ parameter real sink_vt           = 0.5                ;
 parameter real sink_vs           = 0.05   from (0:inf);
 parameter real sink_p            = 1      from (0:inf);
 parameter real i_balance         = 10u    from [0:inf); // sink current with no photocurrent
+parameter real i_balance_lo      = 40u    from [0:inf); // the same, second range
 
 // noise densities
 parameter real noise_in          = 0      from [0:inf); // input current, A^2/Hz
@@ -56,36 +71,53 @@ parameter real noise_sink0       = 0      from [0:inf); // sink current, A^2/Hz
 parameter real noise_sink1       = 0      from [0:inf); // its rise, A^2/Hz per A of sink current
 parameter real noise_ota         = 0      from [0:inf); // integrator input voltage, V^2/Hz
 parameter real noise_ota_flicker = 0      from [0:inf); // the same, V^2 at 1 Hz
+parameter real noise_in_lo       = 0      from [0:inf); // second range
+parameter real noise_flicker_lo  = 0      from [0:inf);
+parameter real noise_amp_lo      = 0      from [0:inf);
 
 // output offset
-parameter real offset            = 0                  ; // differential, V
+parameter real offset            = 0                  ; // differential, V, the integrator's systematic one
 parameter real offset_sigma      = 0      from [0:inf); // mismatch sigma, V
 parameter real offset_draw       = 0                  ; // draw, in sigmas
 
 // pins
 // Each bias pin is a resistor to vss that gives the chain's pin voltage at the
-// bench's bias current. The supply pin draws the chain's idle current.
+// bench's bias current. The supply pin draws the chain's idle current. The
+// pin lo is only sensed and loads nothing, so it must be driven.
 parameter real r_ib_tail         = 30k    from (0:inf);
 parameter real r_ib_ota          = 120k   from (0:inf);
 parameter real r_ib_buf          = 30k    from (0:inf);
 parameter real idd               = 0      from [0:inf);
+parameter real idd_lo            = 0      from [0:inf);
 
-real vdiff, vg, x, sink_total;
+real w, trip, gain, pole, vlimit, balance;
+real vdiff, linear, rate_limit, vg, x, sink_total;
 
 analog begin
 
-  // shunt-feedback inverter
-  I(in, vss)   <+ cin * ddt(V(in, vss));
-  I(in, tia)   <+ V(in, tia) / rf + cf * ddt(V(in, tia));
+  // range weight
+  // A smooth weight in place of transition(), which OpenVAF compiles wrongly.
+  w = 0.5 * (1 + tanh((V(lo, vss) - V(vdd, vss) / 2) / lo_width));
 
-  I(amp, vss)  <+ V(amp, vss) + a0 * (V(in, vss) + V(enoise, vss) - vin0);
-  I(amp, vss)  <+ ddt(V(amp, vss)) / (`M_TWO_PI * fa);
-  V(tia, vss)  <+ vin0 + V(amp, vss);
+  trip    = vin0 + w * (vin0_lo - vin0);
+  gain    = a0 + w * (a0_lo - a0);
+  pole    = fa + w * (fa_lo - fa);
+  vlimit  = vmax_pa + w * (vmax_pa_lo - vmax_pa);
+  balance = i_balance + w * (i_balance_lo - i_balance);
+
+  // shunt-feedback inverter
+  // The branch sits across Rf, so the feedback blends as a conductance.
+  I(in, vss)   <+ (cin + w * (cin_lo - cin)) * ddt(V(in, vss));
+  I(in, tia)   <+ V(in, tia) * ((1 - w) / rf + w / rf_lo) + (cf + w * (cf_lo - cf)) * ddt(V(in, tia));
+
+  I(amp, vss)  <+ V(amp, vss) + gain * (V(in, vss) + V(enoise, vss) - trip);
+  I(amp, vss)  <+ ddt(V(amp, vss)) / (`M_TWO_PI * pole);
+  V(tia, vss)  <+ trip + V(amp, vss);
 
   // post-amplifier
   I(post, vss)      <+ ddt(V(post, vss)) / (`M_TWO_PI * fpa) - V(post_rate, vss);
   I(post_rate, vss) <+ ddt(V(post_rate, vss)) / (`M_TWO_PI * fpa)
-                       - vmax_pa * tanh(gpa * (V(tia, vss) - vin0) / vmax_pa)
+                       - vlimit * tanh(gpa * (V(tia, vss) - trip) / vlimit)
                        + V(post, vss) + V(post_rate, vss) / qpa;
 
   // followers
@@ -93,28 +125,36 @@ analog begin
   I(outn, vss) <+ (V(outn, vss) - vcm + gf * V(post, vss) / 2) / rout + cout * ddt(V(outn, vss));
 
   // restoration integrator
-  vdiff = V(outp, outn) + V(ota_noise, vss) - offset - offset_draw * offset_sigma;
-  I(ota, vss)  <+ V(ota, vss) - a_ota * vdiff;
-  I(ota, vss)  <+ ddt(V(ota, vss)) / (`M_TWO_PI * f_ota1);
+  // The first stage's rate is limited as slew * tanh(linear / slew), which
+  // leaves the small-signal response exactly that of the linear integrator.
+  vdiff  = V(outp, outn) + V(ota_noise, vss) - offset - offset_draw * offset_sigma;
+  linear = `M_TWO_PI * f_ota1 * (a_ota * vdiff - V(ota, vss));
+  if (linear > 0)
+    rate_limit = slew_up;
+  else
+    rate_limit = slew_down;
+  I(ota, vss)  <+ (ddt(V(ota, vss)) - rate_limit * tanh(linear / rate_limit)) / (`M_TWO_PI * f_ota1);
   I(gate, vss) <+ V(gate, vss) - V(ota, vss);
   I(gate, vss) <+ ddt(V(gate, vss)) / (`M_TWO_PI * f_ota2);
 
   // photocurrent sink
   // The replica's own sink sets the balance, so the sink carries i_balance
-  // with no photocurrent and can give back up to i_balance.
+  // with no photocurrent and can give back up to i_balance. The gate's anchor
+  // does not follow the range, so a range change is a 30 uA step to the loop,
+  // as in the chain.
   vg = vg_ref + V(gate, vss);
   x  = (vg - sink_vt) / sink_vs;
   if (x > 40)
     sink_total = sink_is * pow(x, sink_p);
   else
     sink_total = sink_is * pow(ln(1 + exp(x)), sink_p);
-  I(in, vss)   <+ sink_total - i_balance;
+  I(in, vss)   <+ sink_total - balance;
 
   // noise
   I(enoise, vss) <+ V(enoise, vss);
-  I(enoise, vss) <+ white_noise(noise_amp, "amplifier");
-  I(in, vss)     <+ white_noise(noise_in, "input");
-  I(in, vss)     <+ flicker_noise(noise_flicker, 1, "flicker");
+  I(enoise, vss) <+ white_noise(noise_amp + w * (noise_amp_lo - noise_amp), "amplifier");
+  I(in, vss)     <+ white_noise(noise_in + w * (noise_in_lo - noise_in), "input");
+  I(in, vss)     <+ flicker_noise(noise_flicker + w * (noise_flicker_lo - noise_flicker), 1, "flicker");
   I(in, vss)     <+ white_noise(noise_sink0 + noise_sink1 * max(sink_total, 0), "sink");
   I(ota_noise, vss) <+ V(ota_noise, vss);
   I(ota_noise, vss) <+ white_noise(noise_ota, "integrator");
@@ -124,7 +164,7 @@ analog begin
   I(ib_tail, vss) <+ V(ib_tail, vss) / r_ib_tail;
   I(ib_ota, vss)  <+ V(ib_ota, vss) / r_ib_ota;
   I(ib_buf, vss)  <+ V(ib_buf, vss) / r_ib_buf;
-  I(vdd, vss)     <+ idd;
+  I(vdd, vss)     <+ idd + w * (idd_lo - idd);
 
 end
 

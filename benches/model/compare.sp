@@ -36,12 +36,16 @@ iibtail_m vdd m_ib_tail 20u
 iibota_m  vdd m_ib_ota  5u
 iibbuf_m  vdd m_ib_buf  20u
 
+* range select, driven as the chain's
+vrange_m m_range_drive 0 {range*vdd}
+rrange_m m_range_drive m_lo 1k
+
 iph_m    0 m_in dc {iavg} ac 1
 cpd_m    m_in 0 0.5p
 cloadp_m m_outp 0 1p
 cloadn_m m_outn 0 1p
 
-nmodel   m_in m_outp m_outn vdd 0 m_ib_tail m_ib_ota m_ib_buf temvor_model
+nmodel   m_in m_outp m_outn vdd 0 m_ib_tail m_ib_ota m_ib_buf m_lo temvor_model
 
 .control
 pre_osdi temvor.osdi

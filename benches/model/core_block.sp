@@ -47,36 +47,42 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 
-op
-let vin0      = v(in)
-let vpa_p     = v(pa_p)
-let vpa_n     = v(pa_n)
-let vcm_pa    = (v(pa_p) + v(pa_n)) / 2
-let vcm_out   = (v(outp) + v(outn)) / 2
-let i_balance = v(servo)
-let v_ib_tail = v(ib_tail)
-let v_ib_ota  = v(ib_ota)
-let v_ib_buf  = v(ib_buf)
-let idd       = -i(vdd)
-echo "vin0 vcm_pa vcm_out i_balance v_ib_tail v_ib_ota v_ib_buf idd vpa_p vpa_n" > core_op.dat
-echo "$&vin0 $&vcm_pa $&vcm_out $&i_balance $&v_ib_tail $&v_ib_ota $&v_ib_buf $&idd $&vpa_p $&vpa_n" >> core_op.dat
+* each range solves its own operating point, on the same sample
+foreach selected 0 1
+  alterparam range = $selected
+  reset
 
-ac dec 20 100k 10g
-let vin  = v(in)
-let tia  = v(xcore.tia_out) - v(xcore.ref)
-let post = v(pa_p) - v(pa_n)
-wrdata core_ac.dat vin tia post
+  op
+  let vin0      = v(in)
+  let vpa_p     = v(pa_p)
+  let vpa_n     = v(pa_n)
+  let vcm_pa    = (v(pa_p) + v(pa_n)) / 2
+  let vcm_out   = (v(outp) + v(outn)) / 2
+  let i_balance = v(servo)
+  let v_ib_tail = v(ib_tail)
+  let v_ib_ota  = v(ib_ota)
+  let v_ib_buf  = v(ib_buf)
+  let idd       = -i(vdd)
+  echo "vin0 vcm_pa vcm_out i_balance v_ib_tail v_ib_ota v_ib_buf idd vpa_p vpa_n" > core_op_{$selected}.dat
+  echo "$&vin0 $&vcm_pa $&vcm_out $&i_balance $&v_ib_tail $&v_ib_ota $&v_ib_buf $&idd $&vpa_p $&vpa_n" >> core_op_{$selected}.dat
 
-noise v(pa_p,pa_n) iph dec 20 1k 200meg
-setplot previous
-wrdata core_noise.dat inoise_spectrum
+  ac dec 20 100k 10g
+  let vin  = v(in)
+  let tia  = v(xcore.tia_out) - v(xcore.ref)
+  let post = v(pa_p) - v(pa_n)
+  wrdata core_ac_{$selected}.dat vin tia post
+
+  noise v(pa_p,pa_n) iph dec 20 1k 200meg
+  setplot previous
+  wrdata core_noise_{$selected}.dat inoise_spectrum
 
 * The ramp is slow against the chain's bandwidth, so the pair's output follows
 * its static transfer.
-tran 2n 2.5u
-let tia  = v(xcore.tia_out) - v(xcore.ref)
-let post = v(pa_p) - v(pa_n)
-wrdata core_step.dat tia post
+  tran 2n 2.5u
+  let tia  = v(xcore.tia_out) - v(xcore.ref)
+  let post = v(pa_p) - v(pa_n)
+  wrdata core_step_{$selected}.dat tia post
+end
 .endc
 
 .end

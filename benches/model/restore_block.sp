@@ -2,7 +2,8 @@
 
 .include netlist.spice
 
-* vin0, vcm_out and i_balance, from the core and follower blocks
+* vin0, vcm_out and i_balance from the core and follower blocks, and the
+* slew steps' drive and timing
 .include levels.spice
 
 * supply and bench references
@@ -14,9 +15,16 @@ vsink   sink 0 dc {vin0} ac 0
 
 * inputs about the outputs' common mode
 vcm     cm 0 {vcm_out}
-vdiffac drive servo dc 0 ac 1
+vdiffac drive stepped dc 0 ac 1
 einp    outp cm drive 0 0.5
 einn    outn cm drive 0 -0.5
+
+* slew steps, up then down by the same drive, idle but in the transient
+vstep   stepped servo dc 0 pwl(0 0 {slew_up_at} 0 {slew_up_at+slew_edge} {slew_drive}
++                             {slew_up_at+slew_hold} {slew_drive} {slew_up_at+slew_hold+slew_edge} 0
++                             {slew_down_at} 0 {slew_down_at+slew_edge} {-slew_drive}
++                             {slew_down_at+slew_hold} {-slew_drive} {slew_down_at+slew_hold+slew_edge} 0)
+.csparam slew_stop = {slew_down_at+slew_hold+2*slew_edge}
 
 xrestore outp outn sink ib_ota vdd 0 restore
 
@@ -47,11 +55,19 @@ wrdata restore_law.dat sink gate
 * integrator, at balance
 op
 let vg_ref = v(xrestore.gate)
-echo "vg_ref" > restore_op.dat
-echo "$&vg_ref" >> restore_op.dat
+let offset = v(servo)
+echo "vg_ref offset" > restore_op.dat
+echo "$&vg_ref $&offset" >> restore_op.dat
 ac dec 20 1m 100meg
 let gate = v(xrestore.gate)
 wrdata restore_ac.dat gate
+
+* slew steps from balance
+* The drive steers the whole tail current into Cc, and the servo's low-pass
+* holds its level through the run.
+tran 10n $&slew_stop 0 10n
+let gate = v(xrestore.gate)
+wrdata restore_slew.dat gate
 
 * sink port
 alter vdiffac acmag=0
