@@ -367,7 +367,13 @@ def main(argv=None):
         compile_model(folder, args.model)
         with np.errstate(divide="raise", invalid="raise", over="raise"):
             figures, compare_notes = compare(folder, args.decks)
-            figures.update(compare_step(folder, args.decks))
+
+            # An unreadable step leaves settle_ratio out, so its row fails as not measured while
+            # zt_error_db still judges the chain. Sign-off takes a bench that exits as a crash.
+            try:
+                figures.update(compare_step(folder, args.decks))
+            except MeasureError as error:
+                compare_notes.append(f"step comparison failed, settle_ratio left out: {error}")
         figures["slew_up_mv_us"] = card["slew_up"] * 1e-3
         figures["slew_down_mv_us"] = card["slew_down"] * 1e-3
         check_finite(figures)

@@ -263,3 +263,52 @@ def test_step_file_missing_or_garbled(tmp_path, wrdata):
     (tmp_path / "step.dat").write_text("\n".join(text) + "\n")
     with pytest.raises(MeasureError, match="not a number"):
         read_step(tmp_path, TIMING)
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+
+@pytest.fixture
+def stubbed_bench(tmp_path, monkeypatch):
+    """The model bench with its simulations replaced by fixed results."""
+    from measure import model_bench
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(model_bench, "write_netlist", lambda folder, design: None)
+    monkeypatch.setattr(model_bench, "simulate_blocks", lambda folder, decks: {})
+    monkeypatch.setattr(model_bench, "fit_model",
+                        lambda folder, cores: ({"slew_up": 37e3, "slew_down": 36e3}, {}, {}))
+    monkeypatch.setattr(model_bench, "write_card", lambda folder, card: None)
+    monkeypatch.setattr(model_bench, "compile_model", lambda folder, source: None)
+    monkeypatch.setattr(model_bench, "compare", lambda folder, decks: ({"zt_error_db": 1.5}, []))
+    return model_bench
+
+
+def bench_failure(message):
+    def fail(*args):
+        raise MeasureError(message)
+    return fail
+
+
+def test_unreadable_step_leaves_only_its_ratio_out(stubbed_bench, monkeypatch, capsys):
+    monkeypatch.setattr(stubbed_bench, "compare_step", bench_failure("chain, step up: the trace is still 42.8 mV"))
+    assert stubbed_bench.main(["--decks", "benches/model", "--model", "model/temvor.va"]) == 0
+    captured = capsys.readouterr()
+    assert "zt_error_db = 1.5" in captured.out
+    assert "settle_ratio" not in captured.out
+    assert "step comparison failed" in captured.err
+
+
+def test_step_figures_are_printed(stubbed_bench, monkeypatch, capsys):
+    monkeypatch.setattr(stubbed_bench, "compare_step", lambda folder, decks: {"settle_ratio": 1.02})
+    assert stubbed_bench.main(["--decks", "benches/model", "--model", "model/temvor.va"]) == 0
+    out = capsys.readouterr().out
+    assert "settle_ratio = 1.02" in out
+    assert "slew_up_mv_us = 37" in out
+
+
+def test_unreadable_comparison_fails_the_bench(stubbed_bench, monkeypatch, capsys):
+    monkeypatch.setattr(stubbed_bench, "compare", bench_failure("compare_ac_0.dat: file not found"))
+    assert stubbed_bench.main(["--decks", "benches/model", "--model", "model/temvor.va"]) == 1
+    assert capsys.readouterr().out == ""

@@ -53,6 +53,8 @@ let gate = v(xrestore.gate)
 wrdata restore_law.dat sink gate
 
 * integrator, at balance
+* The servo's level is the input difference at balance, which the loop leaves
+* at the outputs as its systematic offset.
 op
 let vg_ref = v(xrestore.gate)
 let offset = v(servo)
