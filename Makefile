@@ -7,7 +7,7 @@ PDK_ROOT ?= /opt/pdk
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test deps plot-deps pytest layout extracted signoff pending rails crossings tail stress plots long ir clean
+.PHONY: sim test deps plot-deps pytest layout extracted signoff pending results rails crossings tail stress plots long ir clean
 
 # whole chain, pulse bench at tt, on the drawn core
 sim: deps layout
@@ -50,6 +50,14 @@ signoff: deps layout
 	  echo "signoff run $$config"; \
 	  signoff run $$config; \
 	done
+
+# results tables of README.md and doc/results.rst from the last sign-off run,
+# which must be of COMMIT
+COMMIT ?= $(shell git rev-parse --short HEAD)
+
+results: deps
+	$(PYTHON) -m measure.results --run build/signoff/temvor/spec --core build/signoff/core/spec \
+	  --commit $(COMMIT) --readme README.md --datasheet doc/results.rst
 
 # outside CI: loop recovery from each OTA output rail, every corner
 rails: deps layout

@@ -1,0 +1,163 @@
+# ----------------------------------------------------------------------------
+# test_results.py    results tables from a sign-off run
+# ----------------------------------------------------------------------------
+
+import pytest
+
+from measure import MeasureError
+from measure.results import (BEGIN, CONFIGS, END, HEADER, MAIN, PROJECT, Limit, main, read_limits, read_values,
+                             replace_block, select, summarise)
+
+MINIMUM = Limit(66.0, None, False)
+MAXIMUM = Limit(None, 2.0, False)
+WINDOW  = Limit(-15.0, 15.0, False)
+
+
+def write_values(folder, records):
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = [",".join(HEADER)] + [",".join(record) for record in records]
+    (folder / "values.csv").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def records(row, values, unit="dB", where=None):
+    places = where or ["tt iavg=0", "slow iavg=50u", "fast iavg=0"]
+    return [[row, place, f"{value:g}", unit, "schematic"] for place, value in zip(places, values)]
+
+
+# ----------------------------------------------------------------------------
+# Worst and typical
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("order", [[71.6, 73.9, 68.3], [68.3, 73.9, 71.6]])
+def test_worst_of_a_minimum_is_the_least(tmp_path, order):
+    values = read_values(write_values(tmp_path, records("zt", order, "dBOhm")))
+    summary = summarise(values, {"zt": MINIMUM}, "zt")
+    assert summary.worst.value == 68.3
+    assert summary.typ == order[0]
+    assert summary.met
+
+
+@pytest.mark.parametrize("order", [[0.08, 0.11, 0.07], [0.11, 0.08, 0.07]])
+def test_worst_of_a_maximum_is_the_greatest(tmp_path, order):
+    values = read_values(write_values(tmp_path, records("peaking", order)))
+    assert summarise(values, {"peaking": MAXIMUM}, "peaking").worst.value == 0.11
+
+
+@pytest.mark.parametrize("order", [[-0.35, 12.0, 0.3], [12.0, -0.35, 0.3]])
+def test_worst_of_a_window_is_the_least_margin(tmp_path, order):
+    values = read_values(write_values(tmp_path, records("offset", order, "mV")))
+    summary = summarise(values, {"offset": WINDOW}, "offset")
+    assert summary.worst.value == 12.0
+    assert summary.worst_text() == "-0.35 to 12.00"
+
+
+def test_missed_row_says_so(tmp_path):
+    values = read_values(write_values(tmp_path, records("zt", [71.6, 65.2, 68.3], "dBOhm")))
+    summary = summarise(values, {"zt": MINIMUM}, "zt")
+    assert not summary.met
+    assert summary.worst_text() == "65.20, missed"
+
+
+def test_range_selects_the_values(tmp_path):
+    rows = records("ripple", [11.3, 40.7, 38.0], "nA/mV", ["tt range=0", "slow range=0", "fast range=0"])
+    rows += records("ripple", [12.4, 37.2, 28.1], "nA/mV", ["tt range=1", "slow range=1", "fast range=1"])
+    values = read_values(write_values(tmp_path, rows))
+    limits = {"ripple": Limit(None, 20.0, False)}
+    assert summarise(values, limits, "ripple@0").worst.value == 40.7
+    assert summarise(values, limits, "ripple@1").worst.value == 37.2
+    assert summarise(values, limits, "ripple").worst.value == 40.7
+
+
+def test_missing_row_fails(tmp_path):
+    values = read_values(write_values(tmp_path, records("zt", [71.6, 73.9, 68.3])))
+    with pytest.raises(MeasureError):
+        select(values, "bw")
+    with pytest.raises(MeasureError):
+        select(values, "zt@1")
+
+
+# ----------------------------------------------------------------------------
+# Broken runs
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("text", [
+    "",
+    "row,where,value\nzt,tt,71.6\n",
+    "row,where,value,unit,netlist\nzt,tt,71.x6,dBOhm,schematic\n",
+    "row,where,value,unit,netlist\nzt,tt,nan,dBOhm,schematic\n",
+    "row,where,value,unit,netlist\nzt,tt,71.6,dBOhm\n",
+    "row,where,value,unit,netlist\nzt,iavg=0,71.6,dBOhm,schematic\n",
+    "row,where,value,unit,netlist\nzt,tt iavg,71.6,dBOhm,schematic\n",
+])
+def test_broken_values_fail(tmp_path, text):
+    (tmp_path / "values.csv").write_text(text)
+    with pytest.raises(MeasureError):
+        read_values(tmp_path)
+
+
+def test_missing_values_fail(tmp_path):
+    with pytest.raises(MeasureError):
+        read_values(tmp_path)
+
+
+def test_readme_needs_its_markers():
+    assert replace_block(f"a\n{BEGIN}\nold\n{END}\nb\n", ["new"]) == "a\nnew\nb\n"
+    for text in ["a\nb\n", f"{END}\n{BEGIN}\n", f"{BEGIN}\n{BEGIN}\n{END}\n"]:
+        with pytest.raises(MeasureError):
+            replace_block(text, ["new"])
+
+
+# ----------------------------------------------------------------------------
+# Whole tables
+# ----------------------------------------------------------------------------
+
+def every_row(limits):
+    """One value at each corner for every row the tables name, inside its limit."""
+    rows = []
+    for entry in MAIN + PROJECT:
+        for key in (entry.first, entry.second):
+            if not key:
+                continue
+            row, _, wanted = key.partition("@")
+            limit = limits[row]
+            inside = limit.low + 1 if limit.low is not None else limit.high - 1
+            suffix = f" range={wanted}" if wanted else ""
+            rows += records(row, [inside] * 3, "u", [f"{corner}{suffix}" for corner in ("tt", "slow", "fast")])
+    return rows
+
+
+def test_every_table_row_is_a_configured_row():
+    limits = read_limits(CONFIGS)
+    for entry in MAIN + PROJECT:
+        for key in (entry.first, entry.second):
+            assert not key or key.partition("@")[0] in limits
+
+
+def test_tables_are_written(tmp_path):
+    rows = every_row(read_limits(CONFIGS))
+    write_values(tmp_path / "run", [row for row in rows if not row[0].startswith("core_")])
+    write_values(tmp_path / "core", [row for row in rows if row[0].startswith("core_")])
+    readme = tmp_path / "README.md"
+    readme.write_text(f"# Title\n\n{BEGIN}\nold\n{END}\n\nAfter.\n")
+    sheet = tmp_path / "results.rst"
+
+    code = main(["--run", str(tmp_path / "run"), "--core", str(tmp_path / "core"), "--commit", "abc1234",
+                 "--readme", str(readme), "--datasheet", str(sheet)])
+    assert code == 0
+    text = readme.read_text()
+    assert text.startswith("# Title\n") and text.endswith("\nAfter.\n") and "old" not in text
+    assert "commit abc1234" in text and "| zt, zt_lo (u) | >= 66, >= 54 |" in text
+    assert sheet.read_text().count(".. csv-table::") == 2
+
+
+def test_core_row_in_both_runs_fails(tmp_path):
+    rows = every_row(read_limits(CONFIGS))
+    write_values(tmp_path / "run", rows)
+    write_values(tmp_path / "core", [row for row in rows if row[0].startswith("core_")])
+    readme = tmp_path / "README.md"
+    readme.write_text(f"{BEGIN}\n{END}\n")
+    code = main(["--run", str(tmp_path / "run"), "--core", str(tmp_path / "core"), "--commit", "abc1234",
+                 "--readme", str(readme), "--datasheet", str(tmp_path / "results.rst")])
+    assert code == 1
+    assert readme.read_text() == f"{BEGIN}\n{END}\n"
