@@ -56,7 +56,7 @@ signoff: deps layout
 COMMIT ?= $(shell git rev-parse --short HEAD)
 
 results: deps
-	$(PYTHON) -m measure.results --run build/signoff/temvor/spec --core build/signoff/core/spec \
+	$(PYTHON) -m measure.results tables --run build/signoff/temvor/spec --core build/signoff/core/spec \
 	  --commit $(COMMIT) --readme README.md --datasheet doc/results.rst
 
 # outside CI: loop recovery from each OTA output rail, every corner
@@ -77,6 +77,7 @@ crossings: deps layout
 	    cp build/signoff/extra.sim.$$bench/spec/values.csv build/crossings/$$corner.$$bench.csv; \
 	  done; \
 	done
+	$(PYTHON) -m measure.results crossings --folder build/crossings --commit $(COMMIT) --note doc/notes/corner-crossings.md
 
 # outside CI: the output's baseline after the overload returns, slow, both ranges
 tail: deps layout

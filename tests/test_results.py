@@ -142,7 +142,7 @@ def test_tables_are_written(tmp_path):
     readme.write_text(f"# Title\n\n{BEGIN}\nold\n{END}\n\nAfter.\n")
     sheet = tmp_path / "results.rst"
 
-    code = main(["--run", str(tmp_path / "run"), "--core", str(tmp_path / "core"), "--commit", "abc1234",
+    code = main(["tables", "--run", str(tmp_path / "run"), "--core", str(tmp_path / "core"), "--commit", "abc1234",
                  "--readme", str(readme), "--datasheet", str(sheet)])
     assert code == 0
     text = readme.read_text()
@@ -157,7 +157,42 @@ def test_core_row_in_both_runs_fails(tmp_path):
     write_values(tmp_path / "core", [row for row in rows if row[0].startswith("core_")])
     readme = tmp_path / "README.md"
     readme.write_text(f"{BEGIN}\n{END}\n")
-    code = main(["--run", str(tmp_path / "run"), "--core", str(tmp_path / "core"), "--commit", "abc1234",
+    code = main(["tables", "--run", str(tmp_path / "run"), "--core", str(tmp_path / "core"), "--commit", "abc1234",
                  "--readme", str(readme), "--datasheet", str(tmp_path / "results.rst")])
     assert code == 1
     assert readme.read_text() == f"{BEGIN}\n{END}\n"
+
+
+# ----------------------------------------------------------------------------
+# Crossings
+# ----------------------------------------------------------------------------
+
+def write_crossing(folder, name, rows):
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = [",".join(HEADER)] + [",".join(row) for row in rows]
+    (folder / name).write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("values", [("67.81", "69.20"), ("69.20", "67.81")])
+def test_crossings_worst_over_every_run(tmp_path, values):
+    folder = tmp_path / "crossings"
+    write_crossing(folder, "fast_hot_low.ac.csv", [["zt", "fast_hot_low iavg=0", values[0], "dBOhm", "schematic"]])
+    write_crossing(folder, "slow_hot.ac.csv", [["zt", "slow_hot iavg=50u", values[1], "dBOhm", "schematic"],
+                                               ["ripple", "slow_hot iavg=0 range=1", "48.9", "nA/mV", "schematic"]])
+    note = tmp_path / "note.md"
+    note.write_text(f"# Crossings\n\n{BEGIN}\n{END}\n")
+    assert main(["crossings", "--folder", str(folder), "--commit", "abc1234", "--note", str(note)]) == 0
+
+    text = note.read_text()
+    where = "fast_hot_low, 0 uA" if values[0] == "67.81" else "slow_hot, 50 uA"
+    assert f"| zt (dBOhm) | >= 66 | 67.81 | {where} |" in text
+    assert "| ripple (nA/mV) | <= 20 | 48.90, missed | slow_hot, 0 uA, range 1 |" in text
+
+
+def test_crossings_without_runs_fail(tmp_path):
+    note = tmp_path / "note.md"
+    note.write_text(f"{BEGIN}\n{END}\n")
+    (tmp_path / "crossings").mkdir()
+    assert main(["crossings", "--folder", str(tmp_path / "crossings"), "--commit", "abc1234",
+                 "--note", str(note)]) == 1
+    assert note.read_text() == f"{BEGIN}\n{END}\n"
