@@ -51,13 +51,13 @@ signoff: deps layout
 	  signoff run $$config; \
 	done
 
-# results tables of README.md and doc/results.rst from the last sign-off run,
-# which must be of COMMIT
+# results tables of README.md, doc/results.rst and doc/model.rst from the last
+# sign-off run, which must be of COMMIT
 COMMIT ?= $(shell git rev-parse --short HEAD)
 
 results: deps
 	$(PYTHON) -m measure.results tables --run build/signoff/temvor/spec --core build/signoff/core/spec \
-	  --commit $(COMMIT) --readme README.md --datasheet doc/results.rst
+	  --commit $(COMMIT) --readme README.md --datasheet doc/results.rst --model-table doc/model.rst
 
 # outside CI: loop recovery from each OTA output rail, every corner
 rails: deps layout

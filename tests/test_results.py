@@ -134,31 +134,64 @@ def test_every_table_row_is_a_configured_row():
             assert not key or key.partition("@")[0] in limits
 
 
-def test_tables_are_written(tmp_path):
+MODEL_FIGURES = ["zt_error_db_{current}"] + [f"{side}_{name}_{{current}}" for side in ("chain", "model")
+                                             for name in ("zt_dbohm", "bw_mhz", "peaking_db", "highpass_khz",
+                                                          "noise_na")]
+STEP_FIGURES  = ["settle_ratio", "slew_up_mv_us", "slew_down_mv_us"] + [
+    f"settle_{edge}_us_{side}" for edge in ("up", "down") for side in ("chain", "model")]
+
+
+def write_model_logs(run, drop=None):
+    for corner in ("tt", "slow", "fast"):
+        for suffix in ("", "_range_1"):
+            folder = run / "model" / f"{corner}{suffix}"
+            folder.mkdir(parents=True)
+            names = [name.format(current=current) for name in MODEL_FIGURES for current in ("0", "50u")]
+            lines = ["model_bench: fit of the tia: rms relative error 0.0077"]
+            lines += [f"{name} = {1.5 + k:g}" for k, name in enumerate(names + STEP_FIGURES) if name != drop]
+            (folder / "command.log").write_text("\n".join(lines) + "\n")
+
+
+def tables(tmp_path, readme, drop=None):
     rows = every_row(read_limits(CONFIGS))
     write_values(tmp_path / "run", [row for row in rows if not row[0].startswith("core_")])
     write_values(tmp_path / "core", [row for row in rows if row[0].startswith("core_")])
+    write_model_logs(tmp_path / "run", drop)
+    return main(["tables", "--run", str(tmp_path / "run"), "--core", str(tmp_path / "core"), "--commit", "abc1234",
+                 "--readme", str(readme), "--datasheet", str(tmp_path / "results.rst"),
+                 "--model-table", str(tmp_path / "model.rst")])
+
+
+def test_tables_are_written(tmp_path):
     readme = tmp_path / "README.md"
     readme.write_text(f"# Title\n\n{BEGIN}\nold\n{END}\n\nAfter.\n")
-    sheet = tmp_path / "results.rst"
+    assert tables(tmp_path, readme) == 0
 
-    code = main(["tables", "--run", str(tmp_path / "run"), "--core", str(tmp_path / "core"), "--commit", "abc1234",
-                 "--readme", str(readme), "--datasheet", str(sheet)])
-    assert code == 0
     text = readme.read_text()
     assert text.startswith("# Title\n") and text.endswith("\nAfter.\n") and "old" not in text
     assert "commit abc1234" in text and "| zt, zt_lo (u) | >= 66, >= 54 |" in text
-    assert sheet.read_text().count(".. csv-table::") == 2
+    assert (tmp_path / "results.rst").read_text().count(".. csv-table::") == 2
+    model = (tmp_path / "model.rst").read_text()
+    assert model.count(".. csv-table::") == 2 and '"tt", "1", "50", ' in model
+
+
+def test_model_figure_missing_fails(tmp_path):
+    readme = tmp_path / "README.md"
+    readme.write_text(f"{BEGIN}\n{END}\n")
+    assert tables(tmp_path, readme, drop="settle_down_us_chain") == 1
+    assert readme.read_text() == f"{BEGIN}\n{END}\n"
 
 
 def test_core_row_in_both_runs_fails(tmp_path):
     rows = every_row(read_limits(CONFIGS))
     write_values(tmp_path / "run", rows)
     write_values(tmp_path / "core", [row for row in rows if row[0].startswith("core_")])
+    write_model_logs(tmp_path / "run")
     readme = tmp_path / "README.md"
     readme.write_text(f"{BEGIN}\n{END}\n")
     code = main(["tables", "--run", str(tmp_path / "run"), "--core", str(tmp_path / "core"), "--commit", "abc1234",
-                 "--readme", str(readme), "--datasheet", str(tmp_path / "results.rst")])
+                 "--readme", str(readme), "--datasheet", str(tmp_path / "results.rst"),
+                 "--model-table", str(tmp_path / "model.rst")])
     assert code == 1
     assert readme.read_text() == f"{BEGIN}\n{END}\n"
 
