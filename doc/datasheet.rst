@@ -197,9 +197,10 @@ named in section 4. The noise, pulse and loop curves are those of the first rang
 6 Behavioural model
 ===================
 
-``model/temvor.va`` is a Verilog-A model of the whole chain for long pulse trains and
-photocurrent sweeps. It is compiled with OpenVAF and loaded into ngspice with ``pre_osdi``, and
-has the pins of ``temvor`` in the same order, so it replaces the transistor chain in a deck.
+``model/temvor.va`` is a Verilog-A model of the whole chain for long pulse trains, photocurrent
+steps and sweeps, and range changes. It is compiled with OpenVAF and loaded into ngspice with
+``pre_osdi``, and has the pins of ``temvor`` in the same order, ``lo`` included, so it replaces the
+transistor chain in a deck.
 
 The model holds the following parts:
 
@@ -210,65 +211,60 @@ The model holds the following parts:
 - the post-amplifier as a signed gain ``gpa`` with a pole pair (``fpa``, ``qpa``) and the
   pair's compression as a tanh limit ``vmax_pa``, and the followers as a gain ``gf`` behind
   ``rout`` with their own ``cout``, centred on ``vcm``
-- the restoration loop as the OTA's gain ``a_ota`` with two poles and the sink's law
-  ``sink_is * ln(1 + exp((vg - sink_vt) / sink_vs))^sink_p``, so its high-pass corner follows
-  the average photocurrent as the loop's does
+- the restoration loop as the OTA's gain ``a_ota`` with two poles, a slew limit in each
+  direction (``slew_up``, ``slew_down``, the OTA's tail current into its Miller capacitor) and
+  the sink's law ``sink_is * ln(1 + exp((vg - sink_vt) / sink_vs))^sink_p``, so its high-pass
+  corner follows the average photocurrent and its recovery from a large step follows the
+  chain's
 - noise sources for the input current (white and flicker), the inverter's input voltage (which
   gives the rising part through the input capacitance), the sink (growing with its current) and
   the OTA's input
-- the output offset ``offset`` and its mismatch ``offset_sigma`` times a draw ``offset_draw``,
-  all zero by default.
+- the output offset ``offset``, the OTA's systematic offset, and its mismatch ``offset_sigma``
+  times a draw ``offset_draw``, zero by default.
+
+The pin ``lo`` selects the range as the chain's does. The model follows it through a weight
+``0.5 (1 + tanh((V(lo) - V(vdd) / 2) / lo_width))``, because OpenVAF's ``transition()`` is
+wrong. Every parameter of the inverter (``vin0``, ``rf``, ``a0``, ``fa``, ``cin``, ``cf``), the
+pair's limit, the balance current ``i_balance``, the idle current and the input noise have a
+second-range twin with the suffix ``_lo``, and the weight blends each pair (the feedback as a
+conductance, since the branch lies across Rf). The balance current steps from about 10 uA to
+about 40 uA, as the replica's sink does, while the sink's gate keeps its level, so a range
+change reaches the loop as a 30 uA step that it settles, as in the chain. ``lo`` only senses
+its voltage and loads nothing, so it must be driven.
 
 The bias pins are loaded by resistors that give the chain's pin voltages at the nominal bias
-currents, and the supply pin draws the chain's idle current. Apart from the pair's compression
-and the sink's law the model is linear, and it does not model the supply, start-up from a supply
-ramp or the OTA's output rails.
+currents, and the supply pin draws the chain's idle current. Apart from the pair's compression,
+the sink's law and the slew limit the model is linear, and it does not model the supply,
+start-up from a supply ramp, the OTA's output rails or the overload clamp.
 
 Its parameters are fitted at each corner by the sign-off bench ``model``
-(``measure/model_bench.py``) from three block simulations of the signed-off cells. The core
-block is the extracted core with the followers and the OTA's inputs as loads and a DC-only sink
-that balances its outputs. The follower block drives the followers at the core's output level,
-and the restore block sweeps the sink's current against its gate through a DC-only servo. A
-slow photocurrent ramp on the core block gives the pair's compression. The fitted card is
-written to the run folder as ``model.spice``. The next table compares the model
-with the whole chain in the same ac deck, in each range, from the run named in section 4, as
-model / chain. The
-error is that of the signed midband transimpedance, which reads at least 9.5 dB when the two
-signs differ. The noise is integrated from 1 kHz to 200 MHz, and the deck's sweep is coarser than
-the ac bench's, so the chain's bandwidth can read a few MHz off section 4.
+(``measure/model_bench.py``) into one card, from block simulations of the signed-off cells. The
+core block is the extracted core with the followers and the OTA's inputs as loads and a DC-only
+sink that balances its outputs, run with ``lo`` low and with ``lo`` high. A slow photocurrent
+ramp on it gives the pair's compression. The follower block drives the followers at the core's
+output level. The restore block sweeps the sink's current against its gate through a DC-only
+servo, whose level at balance gives ``offset``, and steps its input by 0.2 V each way for the
+slew. The fitted card is written to the run folder as ``model.spice``. The bench then compares
+the model and the chain in one ac deck and in one step deck (0 to 50 uA of ambient photocurrent
+with 200 ns edges, and back), in the range it is run in. ``model_zt`` and ``model_settle`` judge
+the first range and ``model_zt_lo`` and ``model_settle_lo`` the second, on the same card.
 
-.. csv-table::
-   :header: "Corner", "Range", "Iavg (uA)", "Zt (dBOhm)", "Error (dB)", "Bandwidth (MHz)", "Peaking (dB)", "High-pass (kHz)", "Noise (nA rms)"
-   :widths: 8, 6, 8, 16, 10, 14, 12, 14, 14
+.. include:: model.rst
 
-   "tt", 0, 0, "71.61 / 71.62", 0.007, "824 / 860", "0.07 / 0.08", "19.0 / 18.9", "98.8 / 97.5"
-   "tt", 0, 50, "71.66 / 71.67", 0.010, "818 / 852", "0.10 / 0.11", "29.6 / 29.2", "112.3 / 109.0"
-   "slow", 0, 0, "73.88 / 73.89", 0.013, "753 / 776", "0.08 / 0.08", "24.6 / 24.4", "88.7 / 86.5"
-   "slow", 0, 50, "73.93 / 73.95", 0.017, "748 / 769", "0.11 / 0.11", "36.5 / 35.9", "98.7 / 95.1"
-   "fast", 0, 0, "68.25 / 68.25", 0.003, "785 / 825", "0.06 / 0.07", "12.9 / 12.9", "117.2 / 117.6"
-   "fast", 0, 50, "68.28 / 68.29", 0.004, "779 / 816", "0.09 / 0.10", "21.6 / 21.4", "134.9 / 132.5"
-   "tt", 1, 0, "58.91 / 58.91", 0.002, "1255 / 1243", "0.03 / 0.03", "6.5 / 6.5", "258.9 / 260.4"
-   "tt", 1, 50, "58.91 / 58.91", 0.000, "1254 / 1242", "0.03 / 0.03", "7.6 / 7.2", "261.4 / 262.0"
-   "slow", 1, 0, "62.91 / 62.91", 0.004, "1141 / 1135", "0.04 / 0.04", "9.8 / 9.8", "203.9 / 193.5"
-   "slow", 1, 50, "62.92 / 62.92", 0.001, "1140 / 1133", "0.04 / 0.04", "11.4 / 10.7", "205.7 / 194.7"
-   "fast", 1, 0, "55.24 / 55.24", 0.001, "1207 / 1204", "0.02 / 0.03", "4.5 / 4.5", "386.8 / 351.6"
-   "fast", 1, 50, "55.25 / 55.24", 0.001, "1206 / 1203", "0.03 / 0.03", "5.3 / 5.1", "389.3 / 353.5"
+The deck's sweep is coarser than the ac bench's, so the chain's bandwidth can read a few MHz off
+section 4. The model's noise reads above the chain's by up to a few percent in the first range
+and up to about 10% in the second, because its sink and OTA noise are fitted as white and
+flicker parts, and the sink's noise line is fitted between 10 uA and 60 uA, where the second
+range's sink runs from about 40 uA to about 90 uA. Without its slew limit the model came back
+from the step 15% too soon (``doc/notes/model-step.md``).
 
-The midband transimpedance follows the chain within 0.02 dB in either range, the high-pass
-corner within 7% and the bandwidth within 5%. The model's noise reads up to 4% above the
-chain's in the first range and up to 10% above it in the second, because its sink and OTA noise
-are fitted as white and flicker parts. In the second range (range 1 in the table) the bench fits
-a card of its own from the blocks simulated with ``lo`` high, so the model follows either range
-through its card. It has no pin ``lo`` yet and does not switch ranges within a run. The planted fault of the model bench (the second follower biased from
-``ib_tail``) leaves every block as it is, and in the sign-off run of commit 7c17acf it moved the chain 1.36 dB, 1.58 dB and 2.07 dB away from the model at slow, tt and fast (worst of
-0 uA and 50 uA), so ``model_zt`` fails at every corner.
+The planted fault of the model bench (the second follower biased from ``ib_tail``) leaves every
+block as it is. In ``signoff sim signoff/temvor.toml model`` on the sources of commit 685e6ba it
+moved the chain 1.51 dB, 1.32 dB and 1.98 dB away from the model at tt, slow and fast in the first
+range (1.15 dB, 1.16 dB and 1.04 dB in the second), so ``model_zt`` fails at every corner, and
+the faulty chain never settles after the step, so ``model_settle`` has no figure there.
 
-On a seeded train of 10,000 pulses of 1 uA to 50 uA on an average photocurrent swept from 0 uA
-to 50 uA (``make long``, tt, commit 1f9856e, before the second range and the narrower pair), the model reads pulses below 10 uA within 2.1 % of
-its midband transimpedance and compresses 40 uA to 50 uA pulses by 5.6 % to 8.6 %, as the
-transistors' pair does. On the first 20 us of that train it reads every pulse within 0.41 % of the
-transistor chain and runs 40 times faster (one run each). ``doc/notes/model-long-runs.md`` gives
-the figures.
+LONGRUNS
 
 7 Device stress
 ===============
