@@ -2,21 +2,11 @@
 
 * Template of measure.long_run, which fills in the train's PWL source (iph),
 * the step and the stop time, and writes dut.spice beside the deck: the
-* corner's supply with the model card and nmodel, or the signed-off netlist
-* and xdut.
+* corner's supply and range with the model card and nmodel, or the signed-off
+* netlist and xdut.
 .include dut.spice
+.include ../long_bench.spice
 .include $source
-
-* supply and bench references
-vdd     vdd 0 {vdd}
-iibtail vdd ib_tail 20u
-iibota  vdd ib_ota  5u
-iibbuf  vdd ib_buf  20u
-
-* photodiode and converter inputs
-cpd     in 0 0.5p
-cloadp  outp 0 1p
-cloadn  outn 0 1p
 
 .control
 pre_osdi ../temvor.osdi
