@@ -77,11 +77,12 @@ stress: deps layout
 	done
 	$(PYTHON) -m measure.stress table build/stress/tt.csv build/stress/slow.csv build/stress/fast.csv --output doc/stress.rst
 
-# outside CI: the model on a seeded 10,000-pulse train, and its speed against the chain
+# outside CI: the model on a seeded 10,000-pulse train, its speed against the
+# chain, and equal pulses in a seeded input noise current in each range
 long: deps layout
 	signoff sim signoff/temvor.toml model --corner tt
 	$(PYTHON) -m measure.long_run --bench build/signoff/temvor.sim.model/spec/model/tt \
-	  --deck benches/extra/long.sp --folder build/long
+	  --decks benches/extra --folder build/long
 
 # outside CI: worst drop on the drawn core's rails at the fingers, fast corner
 ir: deps layout
