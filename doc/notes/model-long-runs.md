@@ -1,11 +1,14 @@
 # Model on a long pulse train
 
 The Verilog-A model was run alone on a seeded train of 10,000 photocurrent pulses at tt, and the
-first 20 us of the same train was run once on the model and once on the transistor chain.
+first 20 us of the same train was run once on the model and once on the transistor chain. In
+each range the model then runs a train of equal pulses in a seeded input noise current.
 `make long` first runs the model bench (`signoff sim signoff/temvor.toml model --corner tt`,
 extracted core, restore and the followers on their schematics) and then
-`python3 -m measure.long_run`, which writes the train, runs ngspice on `benches/extra/long.sp` and
-reads every pulse. Its run folder is `build/long`, which also holds the generated PWL source.
+`python3 -m measure.long_run`, which writes the sources, runs ngspice on the decks `long*.sp` in
+`benches/extra` and reads every pulse. Every deck includes `benches/extra/long_bench.spice`, which
+holds the supply, the bias references, the loads and the drive of `lo` from the range. Its run
+folder is `build/long`, which also holds the generated PWL source and noise samples.
 
 The pulses are 20 ns wide with 200 ps edges, one every 100 ns, and their amplitudes are drawn
 uniform in log from 1 uA to 50 uA with numpy from the seed named `long-train-a`. The average
@@ -65,6 +68,71 @@ reports with `rusage trantime`) and in wall time of the whole ngspice process, w
 loading the kit's models. Each time is from one run on a machine shared with other jobs. With the
 whole 40,002-point source in place of the cut one the model's 20 us take about 1 s, so most of
 the whole train's time goes to the PWL source rather than to the model.
+
+## Pulses in noise
+
+The model's noise sources act in `.noise` only, so its transient runs are noiseless unless a
+current is added at the input. For each range, `benches/extra/long_noise.sp` runs `.noise` on the
+model at the noise train's mean photocurrent, and the input-referred rms over 1 kHz to 200 MHz
+(trapezoidal rule over 40 points a decade, as in the model bench) sizes a current that is white
+over that band with the same rms. Its density is that rms squared over the band's width.
+
+The current is drawn with numpy from the seeds named `long-noise-first-range` and
+`long-noise-second-range`, as Gaussian bins on the run's own frequency grid, empty outside the
+band, and written as one sample a nanosecond. Each bin in the band is raised by the inverse of
+sinc^2(f x 1 ns) because ngspice interpolates linearly between samples, so the current in the run
+is flat up to 200 MHz. An XSPICE file source reads the samples, because ngspice searches a PWL
+source from its first point at every time step, so that a PWL source's cost grows with the square
+of its length. The run reads the added current back through a 0 V source and fails when its rms
+is more than 10% off the size.
+
+Each range runs 2,000 equal pulses of 20 ns with 200 ps edges every 100 ns, 10 uA in the first
+range and 40 uA in the second, with gear integration and a 0.25 ns step limit. The restoration
+loop nulls the mean of the output, not the level between pulses, so a current equal to the
+train's mean (0.202 of the pulse current) flows until the first edge and the loop starts
+balanced. The noise is read over quiet windows from 20 ns after each falling edge to the next
+rising edge (59.6 ns in every 100 ns), as the rms deviation from their common mean level. A pulse
+is found when v(outp) - v(outn) passes a threshold half the pulse's amplitude beyond that level,
+anywhere from its rising edge to the start of the next quiet window. The amplitude is the pulse
+current times the deck's transimpedance at 1 MHz at the same operating point. A false crossing is
+an excursion past the same threshold inside a quiet window.
+
+The figures below were made on commit 479bba5 before the model had the pin `lo`, with a local
+change to `measure/long_run.py`: the model's instance was left without `lo`, and the second
+range loaded the range-1 card that the model bench writes to
+`build/signoff/temvor.sim.model/spec/model/tt_range_1`. The commands were
+`signoff sim signoff/temvor.toml model --corner tt` and
+`python3 -m measure.long_run --bench build/signoff/temvor.sim.model/spec/model/tt --decks benches/extra --folder build/long`,
+at tt. The next table gives them for each range.
+
+| figure | first range | second range |
+|---|---|---|
+| pulse current | 10 uA | 40 uA |
+| transimpedance at 1 MHz | 3809 Ohm | 881.9 Ohm |
+| input noise from .noise, 1 kHz to 200 MHz | 99.76 nA | 259.3 nA |
+| added current, read back in the run | 99.75 nA | 259.4 nA |
+| output noise from .noise | 354.0 uV | 223.4 uV |
+| the added current at the output, from .noise | 374.3 uV | 227.1 uV |
+| rms between pulses, read in the run | 375.1 uV | 228.0 uV |
+| rms between pulses over the .noise output | 1.060 | 1.021 |
+| threshold beyond the level | 19.05 mV | 17.64 mV |
+| pulses found | 2000 of 2000 | 2000 of 2000 |
+| false crossings | 0 | 0 |
+| transient analysis time | 13.99 s | 13.42 s |
+| wall time of the ngspice run | 15.35 s | 14.62 s |
+
+The rms read between pulses is within 0.4% of what the added current gives through the model's
+own transfer. It reads 6.0% and 2.1% above the model's `.noise` output because part of the
+model's input-referred noise lies below the restoration loop's high-pass corner (12% of the power
+below 100 kHz in the first range and 5% in the second, in the same run's `.noise` sweeps), where
+little of it reaches the output, while the added current spreads the same rms evenly over the
+band. The threshold lies 51 and 77 times the rms beyond the level, so every pulse was found and
+nothing crossed between them. With no miss in 2,000 pulses the miss rate is below 0.15% at 95%
+confidence. A second ngspice run of the first range's pulses gave an identical output file.
+
+The same run gave, for the seeded train on the model of that commit, a largest error of 7.28%
+(a 49.3 uA pulse), an rms error of 2.15% and 147 s of transient analysis. On the first 20 us the
+model read every pulse within 0.38% of the chain, which took 55 times as long.
 
 ## Without the pair's compression
 
