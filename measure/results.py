@@ -98,17 +98,15 @@ class Value:
     params: dict
 
 
-def read_limits(paths):
-    """Every [[spec]] row of the configurations and the files they include."""
-    limits = {}
-    pending = [Path(path) for path in paths]
-    while pending:
-        path = pending.pop()
+def read_limits(paths, limits=None):
+    """Every [[spec]] row of the configurations, an included file's rows first."""
+    limits = {} if limits is None else limits
+    for path in map(Path, paths):
         if not path.is_file():
             raise MeasureError(f"{path} is missing")
         data = tomllib.loads(path.read_text())
         if "include" in data:
-            pending.append(Path(data["include"]))
+            read_limits([data["include"]], limits)
         for spec in data.get("spec", []):
             if spec["name"] in limits:
                 raise MeasureError(f"row {spec['name']} is defined twice")
@@ -201,13 +199,10 @@ def typical(chosen):
 
 
 def number(value):
+    """Four significant digits, and every digit of a value above 1000."""
     if value is None:
         return ""
-    if abs(value) >= 100:
-        return f"{value:.1f}"
-    if abs(value) >= 1:
-        return f"{value:.2f}"
-    return f"{value:.3g}"
+    return f"{value:.0f}" if abs(value) >= 1000 else f"{value:.4g}"
 
 
 def limit_text(limit):

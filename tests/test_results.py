@@ -49,14 +49,14 @@ def test_worst_of_a_window_is_the_least_margin(tmp_path, order):
     values = read_values(write_values(tmp_path, records("offset", order, "mV")))
     summary = summarise(values, {"offset": WINDOW}, "offset")
     assert summary.worst.value == 12.0
-    assert summary.worst_text() == "-0.35 to 12.00"
+    assert summary.worst_text() == "-0.35 to 12"
 
 
 def test_missed_row_says_so(tmp_path):
     values = read_values(write_values(tmp_path, records("zt", [71.6, 65.2, 68.3], "dBOhm")))
     summary = summarise(values, {"zt": MINIMUM}, "zt")
     assert not summary.met
-    assert summary.worst_text() == "65.20, missed"
+    assert summary.worst_text() == "65.2, missed"
 
 
 def test_range_selects_the_values(tmp_path):
@@ -219,7 +219,7 @@ def test_crossings_worst_over_every_run(tmp_path, values):
     text = note.read_text()
     where = "fast_hot_low, 0 uA" if values[0] == "67.81" else "slow_hot, 50 uA"
     assert f"| zt (dBOhm) | >= 66 | 67.81 | {where} |" in text
-    assert "| ripple (nA/mV) | <= 20 | 48.90, missed | slow_hot, 0 uA, range 1 |" in text
+    assert "| ripple (nA/mV) | <= 20 | 48.9, missed | slow_hot, 0 uA, range 1 |" in text
 
 
 def test_crossings_without_runs_fail(tmp_path):

@@ -11,6 +11,7 @@ clamp Vgs above it. At that crossing the NMOS pulls `tia_out` least and the clam
 highest, because the resistors are high and the devices slow and hot.
 
 Fix: the clamp is 16 um (four fingers of 4 um), which reads 1.825 V at that crossing on the same
-bench, and 1.69 V at worst over the sign-off corners and 1.85 V over the five crossings on the
-extracted core (`doc/notes/corner-crossings.md`). It cost under 1% of the first range's bandwidth
+bench. On the extracted core it reads 1.853 V there (crossing slow_hot_high of `make crossings`
+on commit 64c915e, `doc/notes/corner-crossings.md`), 0.097 V under the rating, and 1.69 V at
+worst over the sign-off corners. It cost under 1% of the first range's bandwidth
 on the schematic (1083 MHz to 1075 MHz at tt).
