@@ -90,65 +90,35 @@ passives.
 4 Electrical characteristics
 ============================
 
-The next table gives each figure at the typical corner with no photocurrent, and its least and
-greatest value over the three corners and the photocurrents 0 uA and 50 uA (the offset also at
-25 uA), in each range. Every figure is from ``signoff run signoff/temvor.toml`` on commit
-29a4ab0, with the core extracted (capacitance only) and the restoration loop and followers
-simulated from their schematics. The source column says where each figure comes from: E for the
-extracted core in the chain, M for the Verilog-A model against that chain. The second range's
-column gives min / typ / max.
+Every figure of this section is from ``signoff run signoff/temvor.toml`` (and
+``signoff/core.toml`` for the core cell's own rows), with the core extracted (capacitance only)
+and the restoration loop and followers simulated from their schematics. The tables are written
+by ``make results`` from that run's figures.
 
-.. csv-table::
-   :header: "Parameter", "Conditions", "Limit", "Min", "Typ", "Max", "Second range", "Unit", "Row", "Source"
-   :widths: 24, 18, 10, 6, 6, 6, 16, 6, 14, 5
+.. include:: results.rst
 
-   "Differential transimpedance", "1 MHz", ">= 66; >= 54", 68.25, 71.62, 73.95, "55.24 / 58.91 / 62.92", "dBOhm", "zt, zt_lo", "E"
-   "Step between the ranges", "same part", "10.5 to 13.5", "", "", "", "10.98 / 12.71 / 13.04", "dB", "range_step", "E"
-   "-3 dB bandwidth", "", ">= 200", 770.8, 862.0, 862.0, "1134 / 1244 / 1244", "MHz", "bw, bw_lo", "E"
-   "Peaking above the midband", "whole sweep", "<= 2", 0.07, 0.08, 0.11, "0.03 / 0.03 / 0.04", "dB", "peaking, peaking_lo", "E"
-   "Input noise current", "1 kHz to 200 MHz", "<= 200; <= 300", 86.2, 97.3, 131.8, "193.3 / 260.2 / 353.1", "nA rms", "noise, noise_lo", "E"
-   "Restoration loop phase margin", "", ">= 55", 87.6, 88.7, 89.0, "89.3 / 89.6 / 89.7", "deg", "loop_pm, loop_pm_lo", "E"
-   "Output offset", "after the loop", "+-15", -0.35, -0.34, -0.31, "-0.34 / -0.33 / -0.30", "mV", "offset, offset_lo", "E"
-   "Offset yield", "200 mismatch runs, slow", ">= 0.98", 1.00, "", "", "1.00", "", "offset_mismatch(_lo)", "E"
-   "Supply current", "idle, tt only", "<= 8", "", 5.50, "", "", "mA", "supply", "E"
-   "Pulse amplitude against AC", "10 uA, 20 ns", "<= 10", "", 1.20, "", "0.19 / 0.28 / 0.31", "%", "function_tt, function_lo", "E"
-   "Full-scale pulse against AC", "40 uA; 150 uA", "<= 10", 3.21, 5.46, 8.66, "1.98 / 3.46 / 7.86", "%", "pulse_full(_lo)", "E"
-   "Pulse train after a supply ramp", "10 uA, 20 ns", "<= 10", 0.69, 1.14, 2.31, "", "%", "function", "E"
-   "Start-up", "supply ramp to 15 mV", "<= 200", 0, 14.3, 28.6, "", "us", "startup", "E"
-   "Core shunt loop phase margin", "", ">= 45", 68.2, 76.9, 85.2, "72.7 / 79.6 / 85.3", "deg", "core_pm(_lo)", "E"
-   "Replica shunt loop phase margin", "", ">= 45", 70.7, 79.0, 86.8, "74.3 / 80.7 / 86.1", "deg", "replica_pm(_lo)", "E"
-   "Model against chain", "midband transimpedance", "<= 0.5", 0.004, 0.010, 0.017, "0.001 / 0.002 / 0.004", "dB", "model_zt(_lo)", "M"
+The second range's noise exceeds its 300 nA at fast and stands in the open list with that
+figure. Its input-referred density is flat at about 23 pA per root Hz above 10 MHz, set by the
+post-amplifier pair's noise, referred through the core's lower transimpedance, and by the
+390 Ohm feedback of the core and the replica (``doc/notes/second-range-noise.md``). The step
+between the ranges spreads about 2 dB over the corners, because the switch's resistance at the
+trip point grows about five times from fast to slow (``doc/notes/range-switch.md``).
 
-The second range's noise exceeds its 300 nA at fast (351 nA and 353 nA at 0 uA and 50 uA), and
-stands in the open list with that figure. Its input-referred density is flat at about 23 pA per
-root Hz above 10 MHz, set by the post-amplifier pair's noise, referred through the core's lower
-transimpedance, and by the 390 Ohm feedback of the core and the replica
-(``doc/notes/second-range-noise.md``). The step between the ranges spreads 2.1 dB over
-the corners, because the switch's resistance at the trip point grows about five times from fast
-to slow (``doc/notes/range-switch.md``).
+The offset is the systematic one, the OTA's, which the model's ``offset`` takes from the restore
+block. Over the 200 seeded mismatch runs at slow (``signoff run`` on commit 29a4ab0, with a
+separate draw for every drawn finger) the offset had a sigma of 1.77 mV and reached 5.43 mV at
+most, in either range.
 
-The offset is the systematic one. Over the 200 seeded mismatch runs at slow the offset has a
-sigma of 1.77 mV and reaches 5.43 mV at most, in either range, with a separate draw for every
-drawn finger. The first range's values are those of the model's ``offset`` and ``offset_sigma``.
+The supply sensitivity is missed at slow and fast in both ranges after three recorded attempts.
+The replica's MIM input capacitor spreads with the process while the photodiode's 0.5 pF does
+not, so ``ref`` stops following the supply gain of ``tia_out`` near 200 MHz. A supply with 5 mV
+of ripple then adds up to about 200 nA of input-referred current at those corners, so the supply
+ripple must stay under about 2.5 mV in that band to stay under the 100 nA noise floor.
 
-The project adds the rows in the next table to the specification's.
-
-.. csv-table::
-   :header: "Parameter", "Conditions", "Limit", "Min", "Typ", "Max", "Unit", "Row", "Source"
-   :widths: 30, 22, 8, 7, 7, 7, 7, 12, 6
-
-   "Start-up with input offset", "-6 uA", "<= 200", 0, 0, 0, "us", "startup_offset", "E"
-   "Pulse train with input offset", "-6 uA, 10 uA pulses", "<= 10", 0.50, "", 1.49, "%", "function_offset", "E"
-   "Loop bench imbalance", "before any balancing", "<= 15", 0.31, 0.34, 0.35, "mV", "loop_balance", "E"
-   "Input-referred supply sensitivity", "1 kHz to 200 MHz", "<= 20", 11.3, 11.3, 40.7, "nA/mV", "ripple", "E"
-   "Highest oxide voltage on in", "5 mA, 20 ns, both ranges", "<= 1.95", 1.56, 1.65, 1.69, "V", "overload_gate", "E"
-   "Recovery after a return", "to 15 mV, both ranges", "<= 20", 0.59, 1.39, 1.75, "ns", "overload_recovery", "E"
-
-The supply sensitivity is missed at slow and fast after three recorded attempts. The replica's
-MIM input capacitor spreads with the process while the photodiode's 0.5 pF does not, so ``ref``
-stops following the supply gain of ``tia_out`` near 200 MHz. A supply with 5 mV of ripple then
-adds up to 200 nA of input-referred current at those corners, so the supply ripple must stay
-under about 2.5 mV in that band to stay under the 100 nA noise floor.
+The restoration loop's sink gate sits highest in the second range at slow with 50 uA, at 1.38 V
+against 1.16 V in the first range (``gate_v`` of the loop bench in ``signoff sim
+signoff/temvor.toml loop --corner slow`` on commit 4c3bda0), because the replica's sink adds
+30 uA there.
 
 4.1 Absolute maximum ratings
 ----------------------------
@@ -264,7 +234,39 @@ moved the chain 1.51 dB, 1.32 dB and 1.98 dB away from the model at tt, slow and
 range (1.15 dB, 1.16 dB and 1.04 dB in the second), so ``model_zt`` fails at every corner, and
 the faulty chain never settles after the step, so ``model_settle`` has no figure there.
 
-LONGRUNS
+6.1 Long runs and noise
+-----------------------
+
+``make long`` on commit 4754af5 ran the model at tt on a seeded train of 10,000 pulses of 1 uA to
+50 uA, on an average photocurrent swept from 0 uA to 50 uA, in the first range. The model reads
+pulses up to 10 uA within about 2% of its midband transimpedance and compresses 40 uA to 50 uA
+pulses by up to 7.3%, as the transistors' pair does. On the first 20 us of that train it reads
+every pulse within 0.57% of the transistor chain and runs 55 times faster (one run each).
+
+The model's noise sources act in ``.noise`` only, so a transient on it is noiseless unless a
+noise current is added. ``make long`` sizes that current from the model's own ``.noise``: the
+input-referred rms over 1 kHz to 200 MHz in each range, spread as a white current over that
+band. Its samples are drawn with numpy from seeds named for each range, one a nanosecond with
+nothing outside the band, and read by an XSPICE file source. In each range a train of 2,000
+equal pulses of 20 ns then runs in that noise, 10 uA in the first range and 40 uA in the second,
+and a threshold at half the pulse's amplitude looks for each pulse and for crossings between
+them. The next table gives the figures of that run.
+
+=============================================== ============= =============
+Figure                                          First range   Second range
+=============================================== ============= =============
+Input noise from ``.noise``, 1 kHz to 200 MHz   99.8 nA       259.2 nA
+Output noise from ``.noise``                    354.0 uV      223.2 uV
+Output rms between pulses, in the run           375.7 uV      231.5 uV
+Pulse amplitude over that rms                   101           152
+Pulses found (threshold at half amplitude)      2000 of 2000  2000 of 2000
+False crossings between pulses                  0             0
+=============================================== ============= =============
+
+The rms in the run reads 6% and 4% above the ``.noise`` figure, because the model's own noise
+has part of its power below the restoration loop's high-pass corner, where the added white
+current has little. ``doc/notes/model-long-runs.md`` gives the method and the run's other
+figures.
 
 7 Device stress
 ===============

@@ -97,42 +97,41 @@ anywhere from its rising edge to the start of the next quiet window. The amplitu
 current times the deck's transimpedance at 1 MHz at the same operating point. A false crossing is
 an excursion past the same threshold inside a quiet window.
 
-The figures below were made on commit 479bba5 before the model had the pin `lo`, with a local
-change to `measure/long_run.py`: the model's instance was left without `lo`, and the second
-range loaded the range-1 card that the model bench writes to
-`build/signoff/temvor.sim.model/spec/model/tt_range_1`. The commands were
-`signoff sim signoff/temvor.toml model --corner tt` and
-`python3 -m measure.long_run --bench build/signoff/temvor.sim.model/spec/model/tt --decks benches/extra --folder build/long`,
-at tt. The next table gives them for each range.
+The figures below are from `make long` on commit 4754af5, on the model with the pin `lo` and one
+card for both ranges (`signoff sim signoff/temvor.toml model --corner tt`, then
+`python3 -m measure.long_run --bench build/signoff/temvor.sim.model/spec/model/tt --decks benches/extra --folder build/long`).
+The next table gives them for each range.
 
 | figure | first range | second range |
 |---|---|---|
 | pulse current | 10 uA | 40 uA |
-| transimpedance at 1 MHz | 3809 Ohm | 881.9 Ohm |
-| input noise from .noise, 1 kHz to 200 MHz | 99.76 nA | 259.3 nA |
-| added current, read back in the run | 99.75 nA | 259.4 nA |
-| output noise from .noise | 354.0 uV | 223.4 uV |
-| the added current at the output, from .noise | 374.3 uV | 227.1 uV |
-| rms between pulses, read in the run | 375.1 uV | 228.0 uV |
-| rms between pulses over the .noise output | 1.060 | 1.021 |
+| transimpedance at 1 MHz | 3809 Ohm | 882.1 Ohm |
+| input noise from .noise, 1 kHz to 200 MHz | 99.80 nA | 259.2 nA |
+| added current, read back in the run | 99.79 nA | 259.3 nA |
+| output noise from .noise | 354.0 uV | 223.2 uV |
+| the added current at the output, from .noise | 374.5 uV | 227.0 uV |
+| rms between pulses, read in the run | 375.7 uV | 231.5 uV |
+| rms between pulses over the .noise output | 1.061 | 1.037 |
 | threshold beyond the level | 19.05 mV | 17.64 mV |
 | pulses found | 2000 of 2000 | 2000 of 2000 |
 | false crossings | 0 | 0 |
-| transient analysis time | 13.99 s | 13.42 s |
-| wall time of the ngspice run | 15.35 s | 14.62 s |
+| transient analysis time | 12.29 s | 14.11 s |
+| wall time of the ngspice run | 13.10 s | 15.49 s |
 
-The rms read between pulses is within 0.4% of what the added current gives through the model's
-own transfer. It reads 6.0% and 2.1% above the model's `.noise` output because part of the
-model's input-referred noise lies below the restoration loop's high-pass corner (12% of the power
-below 100 kHz in the first range and 5% in the second, in the same run's `.noise` sweeps), where
-little of it reaches the output, while the added current spreads the same rms evenly over the
-band. The threshold lies 51 and 77 times the rms beyond the level, so every pulse was found and
-nothing crossed between them. With no miss in 2,000 pulses the miss rate is below 0.15% at 95%
-confidence. A second ngspice run of the first range's pulses gave an identical output file.
+The rms read between pulses is within 0.4% and 2% of what the added current gives through the
+model's own transfer. It reads 6.1% and 3.7% above the model's `.noise` output because part of
+the model's input-referred noise lies below the restoration loop's high-pass corner (12% of the
+power below 100 kHz in the first range and 5% in the second, in the `.noise` sweeps of the run on
+commit 479bba5), where little of it reaches the output, while the added current spreads the same
+rms evenly over the band. The threshold lies 51 and 76 times the rms beyond the level, so every
+pulse was found and nothing crossed between them. With no miss in 2,000 pulses the miss rate is
+below 0.15% at 95% confidence. On commit 479bba5 a second ngspice run of the first range's pulses
+gave an identical output file.
 
-The same run gave, for the seeded train on the model of that commit, a largest error of 7.28%
-(a 49.3 uA pulse), an rms error of 2.15% and 147 s of transient analysis. On the first 20 us the
-model read every pulse within 0.38% of the chain, which took 55 times as long.
+The same run gave, for the seeded train, a largest error of 7.34% (a 49.3 uA pulse at 0.47 uA of
+average), an rms error of 2.19%, a mean error of -1.68% and 164 s of transient analysis. On the
+first 20 us the model read every pulse within 0.57% of the chain (largest at a 1.01 uA pulse),
+and the chain took 55 times as long as the model (22.9 s against 0.41 s of transient analysis).
 
 ## Without the pair's compression
 
