@@ -134,12 +134,38 @@ Photocurrent pulse into in  5 mA, 20 ns       either range, every corner
 
 The clamp is a diode-connected lvt NMOS from ``in`` to ``tia_out``. It stays off through the
 second range's 150 uA full scale, and during a strong return it holds ``in`` within one gate
-voltage of ``tia_out``, which the inverter pulls to vss. The outputs are back within 15 mV of
-their level 1.75 ns after a 5 mA return ends, at worst, and the highest oxide voltage on ``in`` is
-1.69 V (overload_gate and overload_recovery in section 4). Pulses of 0.5 mA, 1 mA, 2 mA and 5 mA
-were run. The highest voltage at ``in`` is 1.83 V at ss, 1.98 V and 85 C with high passives, a
-crossing of the ranges outside the sign-off corners (``signoff sim`` of the overload bench on the
-schematic with a 16 um clamp).
+voltage of ``tia_out``, which the inverter pulls to vss. Returns of 0.5 mA, 1 mA, 2 mA and 5 mA
+are run at every corner in both ranges, and the rows overload_gate and overload_recovery of
+section 4 give the highest oxide voltage on ``in`` and the time for the outputs to come back
+within 15 mV of their level. The clamp is closest to its rating at ss, 1.98 V and 85 C with high
+passives, a crossing of the ranges outside the sign-off corners, where ``in`` reaches 1.853 V in
+the first range and 1.738 V in the second on the extracted core (``make crossings`` on commit
+64c915e, ``doc/notes/corner-crossings.md``).
+
+4.2 Baseline after a return
+---------------------------
+
+A return leaves the restoration loop a charge to remove, so the outputs' level between pulses
+moves for some microseconds after it, although the outputs themselves recover within a few
+nanoseconds. ``make tail`` runs the overload bench's four returns (0.5 mA to 5 mA, 150 ns apart),
+then 10 uA pulses every 1 us for 30 us, and the same pulses without the returns, at slow in both
+ranges, and reads the difference of the two runs' levels between pulses. The next table gives
+the figures of ``make tail`` on commit 64c915e (extracted core).
+
+=============================================== ============= =============
+Figure                                          First range   Second range
+=============================================== ============= =============
+Largest shift of the level between pulses       -5.03 mV      -2.02 mV
+That shift against a 10 uA pulse                -10.2%        -14.4%
+Time of that shift after the last return        0.4 us        0.5 us
+Back within 1 mV after the last return          10.6 us       11.9 us
+10 uA pulse amplitude against the AC figure     1.75%         0.32%
+=============================================== ============= =============
+
+The shift is negative, so a pulse that follows a burst of returns within about 10 us sits lower
+by up to a tenth of a 10 uA pulse in the first range, and a seventh in the second, while its own
+amplitude is unchanged. A system that sets a fixed threshold between pulses must space bursts of
+strong returns by about 12 us, or allow for that shift.
 
 5 Typical performance curves
 ============================
