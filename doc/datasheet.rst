@@ -80,12 +80,13 @@ fast             ff      1.98 V  85 C    low     lowest transimpedance, highest 
 ================ ======= ======= ======= ======= ==========================================
 
 The photodiode is 0.5 pF, each output carries 1 pF, and the average photocurrent lies between
-0 uA and 50 uA. Five crossings of these ranges (fast at 1.62 V, slow with low passives, fast
-with high passives, slow at 85 C and fast at -20 C with 1.98 V) were run outside sign-off on the
-extracted core (``make crossings`` on commit 29a4ab0, ``doc/notes/corner-crossings.md``). Every
-locked row was met there. The supply sensitivity row and the second range's noise were missed as
-at slow and fast, and the lowest step between the ranges, 10.71 dB, is at slow with low
-passives.
+0 uA and 50 uA. Six crossings of these ranges (fast at 1.62 V, slow with low passives, fast
+with high passives, slow at 85 C, fast at -20 C with 1.98 V, and slow at 1.98 V and 85 C) were
+run outside sign-off on the extracted core (``make crossings`` on commit 64c915e,
+``doc/notes/corner-crossings.md``). Every locked row was met there. The supply sensitivity row
+and the second range's noise were missed as at slow and fast, the lowest step between the
+ranges, 10.71 dB, is at slow with low passives, and the clamp's highest oxide voltage, 1.853 V,
+is at slow at 1.98 V and 85 C.
 
 4 Electrical characteristics
 ============================
