@@ -378,8 +378,9 @@ its trip point by an external resistor, with an RC network for 50 Ohm matching f
   50 uA of average current, which would move a DC-coupled stage off its trip point.
 - The post-amplifier and the input stage use lvt devices, because a 1.62 V supply leaves little
   headroom for two stacked devices at their trip point.
-- The supply is 1.62 V to 1.98 V, the range of the kit's 1.8 V devices, where the original ran at
-  1.2 V in its own 65 nm process.
+- The supply is 1.62 V to 1.98 V, the specification's range, where the original ran at 1.2 V in
+  its own 65 nm process. The kit rates its 1.8 V devices to 1.95 V, so at the 1.98 V corner a
+  device held across the whole supply exceeds its rating (section 7).
 
 The untitled study stressed the amplifier at a 2.8 V supply with up to 10 dBm of input for 30
 minutes. It and "Aging in CMOS RF Linear Power Amplifiers: An Experimental Study" found the NMOS's
