@@ -66,16 +66,21 @@ RUN := build/signoff/temvor/spec
 plots:
 	$(PYTHON) doc/plots.py $(RUN)
 
-# outside CI: peak and RMS voltages of every MOS at each corner, for the datasheet
-# Sign-off empties its run folder on every run, so each corner's table is
+# outside CI: peak and RMS voltages of every device at each corner and range,
+# in use and under the overload returns, for the datasheet
+# Sign-off empties its run folder on every run, so each corner's tables are
 # copied out before the next corner starts.
+STRESS_RUNS := $(foreach corner,tt slow fast,$(foreach range,0 1,build/stress/$(corner)_range_$(range).csv))
+
 stress: deps layout
-	@set -e; mkdir -p build/stress; for corner in tt slow fast; do \
-	  rm -f build/stress/$$corner.csv; \
-	  signoff sim benches/extra/extra.toml stress --corner $$corner; \
-	  cp build/signoff/extra.sim.stress/spec/stress/$$corner/stress.csv build/stress/$$corner.csv; \
+	@set -e; mkdir -p build/stress; rm -f build/stress/*.csv; for corner in tt slow fast; do \
+	  signoff sim benches/extra/extra.toml stress --corner $$corner --at range=0,1; \
+	  for range in 0 1; do \
+	    cp build/signoff/extra.sim.stress/spec/stress/$${corner}_range_$$range.0/stress.csv build/stress/$${corner}_range_$$range.csv; \
+	  done; \
 	done
-	$(PYTHON) -m measure.stress table build/stress/tt.csv build/stress/slow.csv build/stress/fast.csv --output doc/stress.rst
+	$(PYTHON) -m measure.stress table $(STRESS_RUNS) --commit $$(git describe --always --dirty --abbrev=7 --exclude='*') \
+	  --output doc/stress.rst
 
 # outside CI: the model on a seeded 10,000-pulse train, and its speed against the chain
 long: deps layout

@@ -2,7 +2,8 @@
 
 * netlist.spice is written by measure.stress: the corner's header, the whole
 * chain flattened with the ports of temvor on the nets below, a .save of every
-* MOS terminal net and those nets' vectors in stress_vectors
+* device terminal net and those nets' vectors in stress_vectors. The range is
+* set in the run folder's copy of this deck.
 .include netlist.spice
 
 .param range=0
