@@ -332,9 +332,18 @@ def test_document_lists_devices_above_rating_at_fast(tmp_path):
     assert "- xcore.xlo_n (nfet_01v8_lvt, 1 device): Vds 1.980 V in use (range 0)." in text
     assert "- xcore.xtia.xclamp.xc (nfet_01v8_lvt, 1 device): Vgs 2.010 V under the returns (range 1)." in text
     assert "At tt no device exceeds 1.95 V." in text
+    assert "on commit abc1234" in text
     assert "The 1 dummy devices" in text
     assert figures["over_rating"] == 2
     assert figures["return_peak_v"] == pytest.approx(2.01)
+
+
+def test_document_names_devices_above_rating_under_returns_elsewhere(tmp_path):
+    runs = [run_table(tmp_path, "tt", "1", 1.8, 1.8, returns=1.96), run_table(tmp_path, "fast", "0", 1.98, 1.5)]
+    text, figures = stress_document(runs, "abc1234")
+    assert "At tt no device exceeds 1.95 V in use, and under the returns xcore.xtia.xclamp.xc does." in text
+    assert "No device exceeds the kit's 1.95 V at fast" in text
+    assert figures["over_rating"] == 0
 
 
 def test_document_says_when_none_is_above_rating(tmp_path):
