@@ -72,6 +72,9 @@ plots:
 # copied out before the next corner starts.
 STRESS_RUNS := $(foreach corner,tt slow fast,$(foreach range,0 1,build/stress/$(corner)_range_$(range).csv))
 
+# the sources' commit, marked dirty when a tracked file other than the table differs
+STRESS_COMMIT = $$(git rev-parse --short=7 HEAD)$$(git diff --quiet HEAD -- . ':(exclude)doc/stress.rst' || echo -dirty)
+
 stress: deps layout
 	@set -e; mkdir -p build/stress; rm -f build/stress/*.csv; for corner in tt slow fast; do \
 	  signoff sim benches/extra/extra.toml stress --corner $$corner --at range=0,1; \
@@ -79,7 +82,7 @@ stress: deps layout
 	    cp build/signoff/extra.sim.stress/spec/stress/$${corner}_range_$$range.0/stress.csv build/stress/$${corner}_range_$$range.csv; \
 	  done; \
 	done
-	$(PYTHON) -m measure.stress table $(STRESS_RUNS) --commit $$(git describe --always --dirty --abbrev=7 --exclude='*') \
+	$(PYTHON) -m measure.stress table $(STRESS_RUNS) --commit $(STRESS_COMMIT) \
 	  --output doc/stress.rst
 
 # outside CI: the model on a seeded 10,000-pulse train, and its speed against the chain
