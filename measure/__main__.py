@@ -213,31 +213,26 @@ def build_parser():
 
     pulse = commands.add_parser("pulse", help="pulse amplitude error")
     train = commands.add_parser("train", help="settling and pulse amplitude error")
-    for command in (pulse, train):
+    tail = commands.add_parser("tail", help="baseline shift after mA returns, under a pulse train")
+    for command in (pulse, train, tail):
         command.add_argument("--tran", required=True)
         command.add_argument("--ac", required=True)
         command.add_argument("--amplitude", type=number, required=True)
         command.add_argument("--pulses", type=pulse_train, required=True)
     train.add_argument("--window", type=number, required=True)
     train.add_argument("--band", type=number, required=True)
+    tail.add_argument("--quiet", required=True, help="the same train without the returns")
+    tail.add_argument("--returns", type=pulse_train, required=True)
+    tail.add_argument("--band", type=number, required=True)
     pulse.set_defaults(run=run_pulse)
     train.set_defaults(run=run_train)
+    tail.set_defaults(run=run_tail)
 
     overload = commands.add_parser("overload", help="input oxide voltage and recovery after mA returns")
     overload.add_argument("file")
     overload.add_argument("--pulses", type=pulse_train, required=True)
     overload.add_argument("--band", type=number, required=True)
     overload.set_defaults(run=run_overload)
-
-    tail = commands.add_parser("tail", help="baseline shift after mA returns, under a pulse train")
-    tail.add_argument("--tran", required=True)
-    tail.add_argument("--quiet", required=True, help="the same train without the returns")
-    tail.add_argument("--ac", required=True)
-    tail.add_argument("--returns", type=pulse_train, required=True)
-    tail.add_argument("--pulses", type=pulse_train, required=True)
-    tail.add_argument("--amplitude", type=number, required=True)
-    tail.add_argument("--band", type=number, required=True)
-    tail.set_defaults(run=run_tail)
 
     offset = commands.add_parser("offset", help="offset and drift over photocurrent")
     offset.add_argument("file")

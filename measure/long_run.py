@@ -152,6 +152,14 @@ def integral_at(time, values, area, points):
     return area[k] + (points - time[k]) * (values[k] + level) / 2
 
 
+def check_covered(time, starts, stops):
+    outside = (starts < time[0]) | (stops > time[-1])
+    if np.any(outside):
+        first = int(np.argmax(outside))
+        raise MeasureError(f"window {starts[first]:g} s to {stops[first]:g} s is not covered by the transient run "
+                           f"({time[0]:g} s to {time[-1]:g} s)")
+
+
 def window_means(time, values, starts, stops):
     """Time-weighted means of a trace over many windows at once."""
     starts, stops = np.asarray(starts, dtype=float), np.asarray(stops, dtype=float)
@@ -159,11 +167,7 @@ def window_means(time, values, starts, stops):
         raise MeasureError("the transient run has fewer than two points")
     if np.any(stops <= starts):
         raise MeasureError("an averaging window is empty")
-    outside = (starts < time[0]) | (stops > time[-1])
-    if np.any(outside):
-        first = int(np.argmax(outside))
-        raise MeasureError(f"window {starts[first]:g} s to {stops[first]:g} s is not covered by the transient run "
-                           f"({time[0]:g} s to {time[-1]:g} s)")
+    check_covered(time, starts, stops)
 
     area = np.concatenate(([0.0], np.cumsum(np.diff(time) * (values[1:] + values[:-1]) / 2)))
     return (integral_at(time, values, area, stops) - integral_at(time, values, area, starts)) / (stops - starts)
@@ -317,11 +321,7 @@ def window_indices(time, starts, stops):
     """First and one-past-last sample of every window, each holding two or more."""
     if time.size < 2 or np.any(np.diff(time) < 0):
         raise MeasureError("the transient run's time does not rise")
-    outside = (starts < time[0]) | (stops > time[-1])
-    if np.any(outside):
-        first = int(np.argmax(outside))
-        raise MeasureError(f"window {starts[first]:g} s to {stops[first]:g} s is not covered by the transient run "
-                           f"({time[0]:g} s to {time[-1]:g} s)")
+    check_covered(time, starts, stops)
     first = np.searchsorted(time, starts, side="left")
     last = np.searchsorted(time, stops, side="right")
     if np.any(last - first < 2):
