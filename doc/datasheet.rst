@@ -106,9 +106,9 @@ between the ranges spreads about 2 dB over the corners, because the switch's res
 trip point grows about five times from fast to slow (``doc/notes/range-switch.md``).
 
 The offset is the systematic one, the OTA's, which the model's ``offset`` takes from the restore
-block. Over the 200 seeded mismatch runs at slow (``signoff run`` on commit 29a4ab0, with a
-separate draw for every drawn finger) the offset had a sigma of 1.77 mV and reached 5.43 mV at
-most, in either range.
+block. Over the 200 seeded mismatch runs at slow, with a separate draw for every drawn finger,
+the offset has a sigma of 1.77 mV in either range and reaches 5.42 mV at most in the first range
+and 5.41 mV in the second (the offset bench's runs in ``signoff run`` on commit 00f5664).
 
 The supply sensitivity is missed at slow and fast in both ranges after three recorded attempts.
 The replica's MIM input capacitor spreads with the process while the photodiode's 0.5 pF does
@@ -249,17 +249,18 @@ the first range and ``model_zt_lo`` and ``model_settle_lo`` the second, on the s
 .. include:: model.rst
 
 The deck's sweep is coarser than the ac bench's, so the chain's bandwidth can read a few MHz off
-section 4. The model's noise reads above the chain's by up to a few percent in the first range
-and up to about 10% in the second, because its sink and OTA noise are fitted as white and
+section 4. The model's noise reads above the chain's by up to 4% in the first range and up to
+11% in the second, because its sink and OTA noise are fitted as white and
 flicker parts, and the sink's noise line is fitted between 10 uA and 60 uA, where the second
 range's sink runs from about 40 uA to about 90 uA. Without its slew limit the model came back
 from the step 15% too soon (``doc/notes/model-step.md``).
 
 The planted fault of the model bench (the second follower biased from ``ib_tail``) leaves every
-block as it is. In ``signoff sim signoff/temvor.toml model`` on the sources of commit 685e6ba it
-moved the chain 1.51 dB, 1.32 dB and 1.98 dB away from the model at tt, slow and fast in the first
-range (1.15 dB, 1.16 dB and 1.04 dB in the second), so ``model_zt`` fails at every corner, and
-the faulty chain never settles after the step, so ``model_settle`` has no figure there.
+block as it is. In ``signoff run`` on commit 00f5664 it moved the chain 1.31 dB to 1.98 dB away
+from the model over the three corners, so ``model_zt`` fails at every corner. In
+``signoff sim signoff/temvor.toml model`` on a patched copy of commit 685e6ba it moved the second
+range 1.04 dB to 1.16 dB, and the faulty chain never settled after the step, so
+``model_settle`` had no figure there.
 
 6.1 Long runs and noise
 -----------------------

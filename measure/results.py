@@ -115,8 +115,9 @@ def read_limits(paths, limits=None):
 
 
 def parse_where(where):
-    """'slow iavg=50u range=1' as its corner and its parameters."""
-    fields = where.split()
+    """'slow iavg=50u range=1' as its corner and its parameters. A statistic
+    after a comma ('slow iavg=0, mean of 200 samples') is passed over."""
+    fields = where.split(",")[0].split()
     if not fields or "=" in fields[0]:
         raise MeasureError(f"no corner in {where!r}")
     params = {}
@@ -229,6 +230,13 @@ class Summary:
     least:  float
     most:   float
     typ:    float | None
+    ends:   tuple = ()
+
+    def where(self):
+        """Where the worst lies, or both ends for a row held between two limits."""
+        if self.limit.low is not None and self.limit.high is not None:
+            return f"least at {place(self.ends[0])}, greatest at {place(self.ends[1])}"
+        return place(self.worst)
 
     @property
     def met(self):
@@ -245,8 +253,10 @@ def summarise(values, limits, key):
     row, chosen = select(values, key)
     if row not in limits:
         raise MeasureError(f"row {row} has no limit in {', '.join(CONFIGS)}")
-    figures = [value.value for value in chosen]
-    return Summary(row, limits[row], worst(chosen, limits[row]), min(figures), max(figures), typical(chosen))
+    least = min(chosen, key=lambda value: value.value)
+    most = max(chosen, key=lambda value: value.value)
+    return Summary(row, limits[row], worst(chosen, limits[row]), least.value, most.value, typical(chosen),
+                   (least, most))
 
 
 def summaries(values, limits, entry):
@@ -269,7 +279,7 @@ def readme_table(values, limits, commit):
         names = ", ".join(dict.fromkeys(part.row for part in parts))
         limit = ", ".join(dict.fromkeys(limit_text(part.limit) for part in parts))
         second = parts[1].worst_text() if len(parts) > 1 else ""
-        where = "; ".join(dict.fromkeys(place(part.worst) for part in parts))
+        where = "; ".join(dict.fromkeys(part.where() for part in parts))
         lines.append(f"| {names} ({unit_of(values, parts[0].row)}) | {limit} | {parts[0].worst_text()} | {second} | "
                      f"{where} | {entry.source} |")
     return lines + ["", END]
@@ -469,7 +479,7 @@ def crossings_table(values, limits, commit):
         if row not in limits:
             raise MeasureError(f"row {row} has no limit in {', '.join(CONFIGS)}")
         summary = summarise(values, limits, row)
-        where = summary.worst.params["corner"] + place(summary.worst)[len(summary.worst.params["corner"]):]
+        where = summary.where()
         if "range" in summary.worst.params:
             where += f", range {summary.worst.params['range']}"
         lines.append(f"| {row} ({unit_of(values, row)}) | {limit_text(summary.limit)} | {summary.worst_text()} | "

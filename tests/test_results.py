@@ -69,6 +69,15 @@ def test_range_selects_the_values(tmp_path):
     assert summarise(values, limits, "ripple").worst.value == 40.7
 
 
+def test_statistic_of_a_mismatch_row(tmp_path):
+    rows = [["offset_mismatch", '"slow iavg=0, mean of 200 samples"', "1.0", "yield", "schematic"],
+            ["offset_mismatch", '"slow iavg=50u, mean of 200 samples"', "0.985", "yield", "schematic"]]
+    values = read_values(write_values(tmp_path, rows))
+    summary = summarise(values, {"offset_mismatch": Limit(0.98, None, False)}, "offset_mismatch")
+    assert summary.worst.value == 0.985
+    assert summary.worst.params == {"corner": "slow", "iavg": "50u"}
+
+
 def test_missing_row_fails(tmp_path):
     values = read_values(write_values(tmp_path, records("zt", [71.6, 73.9, 68.3])))
     with pytest.raises(MeasureError):

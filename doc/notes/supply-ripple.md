@@ -52,3 +52,10 @@ The replica's MIM was trimmed once by that difference, from 15.7 um to 15.25 um 
 (`signoff sim signoff/temvor.toml ripple --corner C`), so the worst figure rose from 40.7 to
 51.3. The trim moves the balance between slow and fast rather than the spread that sets the miss,
 and the MIM stays at 15.7 um.
+
+## Second range
+
+The row runs in both ranges since commit 64c915e. In `signoff run` on commit 00f5664 the second
+range reads 12.4 to 13.8 nA per mV at tt, 35.4 to 37.2 at slow and 28.1 to 31.4 at fast, against
+11.3 to 12.9, 37.2 to 40.7 and 29.0 to 36.1 in the first range, so the second range is missed for
+the same cause and by a little less.
