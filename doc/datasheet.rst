@@ -319,7 +319,7 @@ drain-source and gate-source voltages, which the table gives too. The table is g
 =================
 
 The drawn core is 64.2 um by 52.7 um, 3385.6 um2, with zero DRC errors in Magic and KLayout and
-an LVS match (``signoff run signoff/core.toml`` on commit 29a4ab0, SIGNOFF PASS). It holds one
+an LVS match (``signoff run signoff/core.toml`` on commit 00f5664, SIGNOFF PASS). It holds one
 row of eight inverter fingers in the order dummy, C R R C R C C R, dummy (C the core, R the
 replica, on one centroid), one row of seventeen res_high_po units holding Rf and Rf_lo of the
 core and of the replica on one centroid with dummies, the two range switches side by side in one

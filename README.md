@@ -86,7 +86,7 @@ noise row is missed too, and is printed without gating anything. The open list a
 gain-select logic with its bench, reset test, flow and fault, and the range bench that runs the
 logic as transistors, which are not built yet. `signoff run signoff/temvor.toml` therefore ends
 SIGNOFF OPEN, and `signoff run signoff/core.toml` ends SIGNOFF PASS. The drawn core is 64.2 um by
-52.7 um, 3385.6 um2. `doc/datasheet.rst` gives the pins, the characteristics by corner, the
+52.7 um, 3385.6 um2 (`signoff run signoff/core.toml` on commit 00f5664). `doc/datasheet.rst` gives the pins, the characteristics by corner, the
 curves, the absolute maximum ratings, the model, the device stress and the layout.
 
 ## 3 Blocks
