@@ -62,7 +62,7 @@ x3  branch out vss tia_rf_unit
 * under 0.1 V in either range, where the clamp carries nA. A return of mA
 * drives tia_out to vss and the clamp holds in within one Vgs of it.
 .subckt tia_clamp in out vss
-xc in in out vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=2.32 as=4.64 pd=18.32 ps=36.64   $ 4 fingers, in at 1.853 V for 5 mA at ss, 1.98 V, 85 C, extracted
+xc in in out vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=2.32 as=4.64 pd=18.32 ps=36.64   $ 4 fingers, in at 1.853 V for 5 mA at ss, 1.98 V, 85 C (make crossings, extracted)
 .ends tia_clamp
 
 * ============================================================================

@@ -78,16 +78,16 @@ the photocurrents that the row names, in each range, and where it lies.
 <!-- end of results -->
 
 Two rows are missed and stand in `signoff/pending` with their best figures. The ripple row
-(input-referred supply sensitivity) is missed at slow and fast in both ranges after three
-recorded attempts and one trim (`doc/notes/supply-ripple.md`). The second range's noise is missed
-at fast (`doc/notes/second-range-noise.md`), where the post-amplifier pair's noise, referred
-through the core's lower transimpedance, and the 390 Ohm feedback set the floor. The stretch
-noise row is missed too, and is printed without gating anything. The open list also holds the
-gain-select logic with its bench, reset test, flow and fault, and the range bench that runs the
-logic as transistors, which are not built yet. `signoff run signoff/temvor.toml` therefore ends
-SIGNOFF OPEN, and `signoff run signoff/core.toml` ends SIGNOFF PASS. The drawn core is 64.2 um by
-52.7 um, 3385.6 um2 (`signoff run signoff/core.toml` on commit 00f5664). `doc/datasheet.rst` gives the pins, the characteristics by corner, the
-curves, the absolute maximum ratings, the model, the device stress and the layout.
+(input-referred supply sensitivity) is missed at slow and fast in both ranges after three recorded
+attempts and one trim (`doc/notes/supply-ripple.md`). The second range's noise is missed at fast
+(`doc/notes/second-range-noise.md`), where the post-amplifier pair's noise, referred through the
+core's lower transimpedance, and the 390 Ohm feedback set the floor. The stretch noise row is missed
+too, and is printed without gating anything. The open list also holds the gain-select logic with its
+bench, reset test, flow and fault, and the range bench that runs the logic as transistors, which are
+not built yet. `signoff run signoff/temvor.toml` therefore ends SIGNOFF OPEN, and `signoff run
+signoff/core.toml` ends SIGNOFF PASS. The drawn core is 64.2 um by 52.7 um, 3385.6 um2 (`signoff run
+signoff/core.toml` on commit 00f5664). `doc/datasheet.rst` gives the pins, the characteristics by
+corner, the curves, the absolute maximum ratings, the model, the device stress and the layout.
 
 ## 3 Blocks
 
