@@ -426,14 +426,16 @@ synchronised request differs from the range in force, ``lo`` and ``range`` chang
 ``ready`` falls. A request that is withdrawn before the strobe has no effect, and a request
 taken while ``ready`` is low changes the range again and restarts the count.
 
-At a change the replica's sink steps by 30 uA, and the restoration loop moves the output back
-to its balance. The system should take no measurement until ``ready`` is high again. The count
-was sized from the range bench's settling, from ``lo``'s edge to the last exit of outp - outn
-from 15 mV: over 30 seeded mismatch runs at slow it reads 20.97 us on average with a sigma of
-2.77 us and 26.28 us at worst (``make settle`` on commit ee847c2,
-``doc/notes/settle-count.md``), so the 40 us count lies about seven sigma above the mean. The
-row range_settle holds every corner's settling under 40 us, and range_switch judges 10 uA pulses
-in each range after a change to the second range and back, with the logic as the kit's cell
+At a change the replica's sink steps by 30 uA, and the restoration loop moves the output back to
+its balance. The system should take no measurement until ``ready`` is high again. The count was
+sized from the range bench's settling, from ``lo``'s edge to the last exit of outp - outn from
+15 mV: over 30 seeded mismatch runs at slow it reads 20.97 us on average with a sigma of 2.77 us
+and 26.28 us at worst (``make settle`` on commit ee847c2, ``doc/notes/settle-count.md``); the
+40 us count lies about seven sigma above that mean. At 85 C with a 1.62 V supply the restoration
+loop settles more slowly, and some mismatch samples are still outside 15 mV when ``ready``
+rises, so there ``ready`` marks the end of the count and not a settled output. The row
+range_settle holds every corner's settling under 40 us, and range_switch judges 10 uA pulses in
+each range after a change to the second range and back, with the logic as the kit's cell
 transistors (section 4).
 
 9.3 Reset and power-up

@@ -152,14 +152,16 @@ sized from the model's own `.noise`, to trains of equal pulses in each range
 ## 5 Gain-select logic
 
 `gain_select` (`design/gain_select.sv`) changes the range only at a frame boundary. It passes
-`range_req` through a two-flop synchroniser and loads it into the range register when `frame`
-is high, and the register's flop drives `lo` directly. A change clears `ready`, which rises after
-a settle count of 4000 clocks (40 us at 100 MHz). The count covers the worst settling of the
-chain after a change over 30 seeded mismatch runs at slow, 26.28 us (`make settle` on commit
-ee847c2, `doc/notes/settle-count.md`). The block has no power-on reset, so `rst_n` must be held
-low from power-up until its supply is within range, which gives the first range. The reset is
-asserted without a clock and released on the second clock edge after `rst_n` rises. The
-datasheet's section 9 (Gain-select logic) gives the pins' timing and the change sequence.
+`range_req` through a two-flop synchroniser and loads it into the range register when `frame` is
+high, and the register's flop drives `lo` directly. A change clears `ready`, which rises after a
+settle count of 4000 clocks (40 us at 100 MHz). The count covers the worst settling of the chain
+after a change over 30 seeded mismatch runs at slow, 26.28 us (`make settle` on commit ee847c2,
+`doc/notes/settle-count.md`). At 85 C with a 1.62 V supply the count does not cover every part:
+the loop settles more slowly there, and some mismatch samples are still outside 15 mV when
+`ready` rises. The block has no power-on reset, so `rst_n` must be held low from power-up until
+its supply is within range, which gives the first range. The reset is asserted without a clock
+and released on the second clock edge after `rst_n` rises. The datasheet's section 9 (Gain-select
+logic) gives the pins' timing and the change sequence.
 
 The logic is checked by the following benches, each with its rows in the sign-off:
 - `gain_logic` runs the RTL in Icarus through ngspice's d_cosim around the behavioural model, and
