@@ -96,12 +96,14 @@ Two rows are missed and stand in `signoff/pending` with their best figures. The 
 (input-referred supply sensitivity) is missed at slow and fast in both ranges after three recorded
 attempts and one trim (`doc/notes/supply-ripple.md`). The second range's noise is missed at fast
 (`doc/notes/second-range-noise.md`), where the post-amplifier pair's noise, referred through the
-core's lower transimpedance, and the 390 Ohm feedback set the floor. The stretch noise row is missed
-too, and is printed without gating anything. Every other row is met, the gain-select logic's among
-them. `signoff run signoff/temvor.toml` therefore ends SIGNOFF OPEN, and `signoff run
-signoff/core.toml` ends SIGNOFF PASS. The drawn core is 64.2 um by 52.7 um, 3385.6 um2 (`signoff run
-signoff/core.toml` on commit 00f5664). `doc/datasheet.rst` gives the pins, the characteristics by
-corner, the curves, the absolute maximum ratings, the model, the device stress, the layout and
+core's lower transimpedance, and the 390 Ohm feedback set the floor. The stretch noise row is
+missed too, and is printed without gating anything. Every other row is met, the gain-select logic's
+among them. `signoff run signoff/temvor.toml` therefore ends SIGNOFF OPEN, and `signoff run
+signoff/core.toml` ends SIGNOFF PASS. `signoff/pending` also lists the restoration loop, the output
+followers and the whole macro, which are not drawn yet: their locked limits files are copied in,
+and no configuration includes them yet. The drawn core is 64.2 um by 52.7 um, 3385.6 um2 (`signoff
+run signoff/core.toml` on commit 00f5664). `doc/datasheet.rst` gives the pins, the characteristics
+by corner, the curves, the absolute maximum ratings, the model, the device stress, the layout and
 the gain-select logic.
 
 ## 3 Blocks
