@@ -99,12 +99,14 @@ attempts and one trim (`doc/notes/supply-ripple.md`). The second range's noise i
 core's lower transimpedance, and the 390 Ohm feedback set the floor. The stretch noise row is
 missed too, and is printed without gating anything. Every other row is met, the gain-select logic's
 among them. `signoff run signoff/temvor.toml` therefore ends SIGNOFF OPEN, and `signoff run
-signoff/core.toml` ends SIGNOFF PASS. `signoff/pending` also lists the restoration loop, the output
-followers and the whole macro, which are not drawn yet: their locked limits files are copied in,
-and no configuration includes them yet. The drawn core is 64.2 um by 52.7 um, 3385.6 um2 (`signoff
-run signoff/core.toml` on commit 00f5664). `doc/datasheet.rst` gives the pins, the characteristics
-by corner, the curves, the absolute maximum ratings, the model, the device stress, the layout and
-the gain-select logic.
+signoff/core.toml` ends SIGNOFF PASS. `signoff/pending` also lists the parts of the plan that are
+not built yet, each with the design review's findings that it answers: the drawn restoration loop,
+followers and macro (their locked limits files are copied in, and no configuration includes them
+yet), the photodiode trim and power-down. It lists the open findings on the logic and the model,
+and the settling after a range change at 85 C with a 1.62 V supply, which no project run covers.
+The drawn core is 64.2 um by 52.7 um, 3385.6 um2 (`signoff run signoff/core.toml` on commit
+00f5664). `doc/datasheet.rst` gives the pins, the characteristics by corner, the curves, the
+absolute maximum ratings, the model, the device stress, the layout and the gain-select logic.
 
 ## 3 Blocks
 
